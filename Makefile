@@ -1,0 +1,51 @@
+LEAVES := bias_gen bgr_core bgr_opamp bgr_startup tswitch hold_cap vbuf
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+COSIM := build/cosim/canvell_seq_cosim.so
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists cosim typ corners test pytest signoff core model logic datasheet clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+cosim: $(COSIM)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc -o ../build/netlist $*.sch > /dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+$(COSIM): rtl/canvell_seq.sv rtl/canvell_seq_cosim.sv scripts/build_cosim.sh
+	bash scripts/build_cosim.sh build/cosim
+
+# MACRO AT THE TYPICAL CORNER
+typ: all
+	signoff sim signoff/canvell.toml macro --corner tt
+
+# EVERY BENCH OVER THE CORNERS AND THE MISMATCH SAMPLES
+corners: all
+	signoff run signoff/canvell.toml --only spec
+
+# WHAT CI RUNS
+test: all pytest signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+pytest: all
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# NOT BUILT YET
+core model datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+logic: cosim
+	python3 -m pytest -q tests/test_logic.py
+	@echo "make logic: the OpenROAD flow of the sequencer is not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

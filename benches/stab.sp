@@ -1,0 +1,68 @@
+canvell stab: bandgap and buffer loops by double injection, loaded as in the macro
+.include spice/canvell_seq_io.spice
+.include spice/res_temp.spice
+
+* HOST SUPPLIES
+vdda_host vdda_host 0 {vdd}
+rdda_host vdda_host VDDA 10
+vddd_host vddd_host 0 {vddd}
+rddd_host vddd_host VDDD 10
+
+* TRACKING STATE
+vhigh logic_high 0 {vddd}
+xio VDDD 0 logic_high logic_high logic_high logic_high logic_high 0 logic_high
++ bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
+
+* BANDGAP
+* The loop is opened between the op-amp output and the mirror gates. A zero-volt
+* source and a zero current source there leave the operating point untouched.
+xcore VDDA 0 bg_en gate a b vbg bgr_core
+xamp VDDA 0 bg_en ibias_amp b a amp_out bgr_opamp
+xstart VDDA 0 bg_en gate a bgr_startup
+vprobe_bgr gate amp_out dc 0 ac 0
+iprobe_bgr 0 gate dc 0 ac 0
+cwire_gate gate 0 6f
+cwire_a a 0 4f
+cwire_b b 0 4f
+cwire_vbg vbg 0 5f
+
+* BIAS, SWITCH AND HOLD
+xbias VDDA 0 bias_en ibias_buf ibias_amp bias_gen
+xswitch VDDA 0 phi_out phi_in phi_tie vbg mid hold vref tswitch
+xhold hold 0 hold_cap
+
+* BUFFER
+* The follower is opened between VREF and the inverting input
+xbuf VDDA 0 buf_en ibias_buf hold inn vref vbuf
+vprobe_buf inn vref dc 0 ac 0
+iprobe_buf 0 inn dc 0 ac 0
+cload vref 0 10p
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+let stab_vbg = v(vbg)
+let stab_vref = v(vref)
+echo "stab_vbg_v = $&stab_vbg"
+echo "stab_vref_v = $&stab_vref"
+
+alter @vprobe_bgr[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_bgr_v.dat v(amp_out) v(gate)
+alter @vprobe_bgr[acmag] = 0
+alter @iprobe_bgr[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_bgr_i.dat i(vprobe_bgr)
+alter @iprobe_bgr[acmag] = 0
+
+alter @vprobe_buf[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_buf_v.dat v(vref) v(inn)
+alter @vprobe_buf[acmag] = 0
+alter @iprobe_buf[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_buf_i.dat i(vprobe_buf)
+.endc
+.end

@@ -1,0 +1,264 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import figures
+from .wrdata import read_complex, read_signal
+
+CYCLE = 1e-6
+WAKE_SAMPLE_CYCLE = 16     # phi_in falls at wake cycle 16
+IAVG_START_CYCLE = 20      # the current window holds exactly one refresh
+BANDGAP_ON_CYCLE = 236     # end of the first hold's droop fit
+HELD_DELAY = 20e-6         # VREF read this long after S2 opens in the first refresh
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+# FRAME TIMING FROM THE RECORD
+class Frame:
+    """Sequencer events of a cold wake-up, read from the record itself."""
+
+    def __init__(self, path):
+        self.path = path
+        self.time, self.pd = read_signal(path, "v(pd)")
+        _, self.phi_in = read_signal(path, "v(phi_in)")
+        self.release = figures.falling_edge(self.time, self.pd)
+        self.wake_sample = figures.falling_edge(self.time, self.phi_in, self.release)
+        self.refresh_sample = figures.falling_edge(self.time, self.phi_in, self.wake_sample + 10 * CYCLE)
+        self.cycle0 = self.wake_sample - WAKE_SAMPLE_CYCLE * CYCLE
+        expected = self.cycle0 + 255 * CYCLE
+        if abs(self.refresh_sample - expected) > 0.1 * CYCLE:
+            raise ValueError(f"{path}: first refresh sample at {self.refresh_sample:.6g} s, "
+                             f"expected near {expected:.6g} s")
+        self.held_time = self.refresh_sample + HELD_DELAY
+        if self.held_time > self.time[-1]:
+            raise ValueError(f"{path}: record ends before the held value at {self.held_time:.6g} s")
+
+    def signal(self, name):
+        return read_signal(self.path, name)[1]
+
+    def held(self, values):
+        return float(np.interp(self.held_time, self.time, values))
+
+    def wake_time(self, vref):
+        """PD release to VREF within 1 mV of its held value, and staying so until the refresh."""
+        refresh_start = self.cycle0 + BANDGAP_ON_CYCLE * CYCLE
+        return figures.settle_time(self.time, vref, self.release, 1e-3, final=self.held(vref),
+                                   t_end=refresh_start)
+
+
+# BENCHES
+def macro(folder):
+    frame = Frame(folder / "macro.dat")
+    time = frame.time
+    vref = frame.signal("v(vref)")
+
+    report("vref_v", frame.held(vref))
+
+    fit_start = frame.wake_sample + 5e-6
+    fit_end = frame.cycle0 + BANDGAP_ON_CYCLE * CYCLE
+    slope = figures.droop_slope(time, vref, fit_start, fit_end)
+    report("droop_mv", abs(slope * figures.FRAME) * 1e3)
+    report("pedestal_mv", abs(figures.pedestal(time, vref, frame.refresh_sample, slope)) * 1e3)
+
+    # ngspice gives the supply's current as negative
+    supply = -frame.signal("i(vdda_host)")
+    report("iavg_ua", figures.iavg(time, supply, frame.cycle0 + IAVG_START_CYCLE * CYCLE) * 1e6)
+
+    hold = frame.signal("v(xdut.hold)")
+    vbg = frame.signal("v(xdut.vbg)")
+    before = frame.refresh_sample - 20e-9
+    report("hold_minus_vbg_uv", (np.interp(before, time, hold) - np.interp(before, time, vbg)) * 1e6)
+
+    # VREF across the refresh, from bg_en rising to 20 us after S2 opens
+    refresh = (time >= fit_end) & (time <= frame.held_time)
+    report("refresh_glitch_mv", float(np.max(np.abs(vref[refresh] - frame.held(vref)))) * 1e3)
+
+    # MID between S1 opening and S3 closing after the refresh
+    mid = frame.signal("v(xdut.mid)")
+    gap = (time >= frame.refresh_sample) & (time <= frame.refresh_sample + 3 * CYCLE)
+    report("mid_min_v", float(np.min(mid[gap])))
+
+
+def wake(folder):
+    # The final value is the one held after the first refresh
+    frame = Frame(folder / "wake.dat")
+    report("wake_us", frame.wake_time(frame.signal("v(vref)")) * 1e6)
+
+
+def line(folder):
+    held = []
+    for name in ("line_low.dat", "line_high.dat"):
+        frame = Frame(folder / name)
+        held.append(frame.held(frame.signal("v(vref)")))
+    report("vref_low_v", held[0])
+    report("vref_high_v", held[1])
+    report("line_mv", abs(held[1] - held[0]) * 1e3)
+
+
+def points(folder, label):
+    log = (folder / "run.log").read_text(errors="replace")
+    found = re.findall(rf"^{label} ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", log, re.M)
+    if not found:
+        raise ValueError(f"run.log has no '{label}' lines")
+    table = np.array([[float(a), float(b)] for a, b in found])
+    return table[:, 0], table[:, 1]
+
+
+def tc(folder):
+    temperature, vref = points(folder, "tc_point")
+    if len(temperature) != 8 or temperature[0] != 0 or temperature[-1] != 70:
+        raise ValueError(f"tc points cover {temperature.tolist()}, not 0 to 70 C in eight steps")
+    flat_temperature, flat_vref = points(folder, "tc_flat_point")
+    if not np.array_equal(flat_temperature, temperature):
+        raise ValueError("flat-resistor points do not match the restored ones")
+    report("tc_ppm", figures.tc_box(temperature, vref))
+    report("tc_flat_ppm", figures.tc_box(flat_temperature, flat_vref))
+
+
+def startup(folder):
+    path = folder / "startup.dat"
+    time, bias_en = read_signal(path, "v(bias_en)")
+    bg_en = read_signal(path, "v(bg_en)")[1]
+    bias_edge = figures.rising_edge(time, bias_en)
+    cold_edge = figures.rising_edge(time, bg_en)
+    off_edge = figures.falling_edge(time, bg_en, cold_edge)
+    restart_edge = figures.rising_edge(time, bg_en, off_edge)
+    # Final values are read a microsecond before the bandgap is switched off
+    cold_end = off_edge - CYCLE
+
+    # Bias current within 5% of its final value, on both outputs
+    bias_times = []
+    for name in ("i(vbuf_meter)", "i(vamp_meter)"):
+        current = read_signal(path, name)[1]
+        bias_times.append(figures.settle_time(time, current, bias_edge, 0.05, relative=True,
+                                              t_end=cold_end))
+    report("bias_start_us", max(bias_times) * 1e6)
+
+    # VBG within 1% of its final value, cold and with the bias present
+    vbg = read_signal(path, "v(vbg)")[1]
+    cold = figures.settle_time(time, vbg, cold_edge, 0.01, relative=True, t_end=cold_end)
+    restart = figures.settle_time(time, vbg, restart_edge, 0.01, relative=True)
+    report("bgr_cold_start_us", cold * 1e6)
+    report("bgr_restart_us", restart * 1e6)
+    report("bgr_start_us", max(cold, restart) * 1e6)
+
+
+def leak(folder):
+    # Fitted from 15 us after S2 opens at 15 us, once the buffer has recovered from the
+    # bandgap's switch-off
+    droops = {}
+    for run in ("gmin15", "gmin16", "27c"):
+        time, vref = read_signal(folder / f"leak_{run}.dat", "v(vref)")
+        droops[run] = abs(figures.droop(time, vref, 30e-6, 89e-6)) * 1e3
+    report("leak_droop_mv", droops["gmin15"])
+    report("leak_droop_gmin16_mv", droops["gmin16"])
+    report("gmin_change_pct", abs(droops["gmin16"] - droops["gmin15"]) / droops["gmin15"] * 100)
+    report("leak_droop_27c_mv", droops["27c"])
+    report("leak_temp_change_pct", abs(droops["gmin15"] - droops["27c"]) / droops["27c"] * 100)
+
+
+def loop_gain(folder, name, driver, load, probe):
+    """Loop gain of one break from its voltage and current injection records."""
+    frequency, driver_side = read_complex(folder / f"stab_{name}_v.dat", f"v({driver})")
+    load_side = read_complex(folder / f"stab_{name}_v.dat", f"v({load})")[1]
+    current_frequency, into_driver = read_complex(folder / f"stab_{name}_i.dat", f"i({probe})")
+    if not np.array_equal(frequency, current_frequency):
+        raise ValueError(f"{name}: the two injections use different frequencies")
+    # The shunt source drives 1 A into the load side of the break
+    return frequency, figures.double_injection(-driver_side / load_side, into_driver / (1 - into_driver))
+
+
+def stab(folder):
+    log = (folder / "run.log").read_text(errors="replace")
+    found = re.search(r"^stab_vbg_v = ([-+0-9.eE]+)", log, re.M)
+    if not found or not 0.5 < float(found.group(1)) < 0.7:
+        raise ValueError("the bandgap's operating point is not the working one")
+    for name, driver, load, probe, figure in (("bgr", "amp_out", "gate", "vprobe_bgr", "bgr"),
+                                              ("buf", "vref", "inn", "vprobe_buf", "buf")):
+        frequency, loop = loop_gain(folder, name, driver, load, probe)
+        margin, crossing = figures.phase_margin(frequency, loop)
+        report(f"{figure}_pm_deg", margin)
+        report(f"{figure}_ugf_khz", crossing / 1e3)
+        report(f"{figure}_dc_gain_db", 20 * np.log10(abs(loop[0])))
+
+
+def repair(folder):
+    clean = Frame(folder / "repair_clean.dat")
+    disturbed = Frame(folder / "repair_disturbed.dat")
+    clean_vref = clean.signal("v(vref)")
+    disturbed_vref = disturbed.signal("v(vref)")
+    # The disturbance lands mid-hold; its size is read just before the refresh starts
+    before = clean.cycle0 + BANDGAP_ON_CYCLE * CYCLE
+    step = np.interp(before, disturbed.time, disturbed_vref) - np.interp(before, clean.time, clean_vref)
+    report("repair_step_mv", abs(step) * 1e3)
+    report("repair_error_mv", abs(disturbed.held(disturbed_vref) - clean.held(clean_vref)) * 1e3)
+
+
+def ramp(folder):
+    frame = Frame(folder / "ramp.dat")
+    vref = frame.signal("v(vref)")
+    ready = frame.signal("v(ready)")
+    report("ramp_wake_us", frame.wake_time(vref) * 1e6)
+    # READY must stay low while PD is held, and VREF must be in its band when READY rises
+    ready_rise = figures.rising_edge(frame.time, ready, frame.release)
+    report("ramp_ready_us", (ready_rise - frame.release) * 1e6)
+    report("ramp_ready_error_mv", abs(np.interp(ready_rise, frame.time, vref) - frame.held(vref)) * 1e3)
+
+
+def log_value(folder, name):
+    log = (folder / "run.log").read_text(errors="replace")
+    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise ValueError(f"run.log has {len(found)} values of {name}, not one")
+    return float(found[0])
+
+
+def noise(folder):
+    vbg = log_value(folder, "noise_vbg_v")
+    if not 0.5 < vbg < 0.7:
+        raise ValueError(f"the bandgap's operating point is not the working one (VBG {vbg:.4g} V)")
+    # Thermal noise of the lone 31.35 um resistor, with its heads, at the run temperature
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    restored = re.findall(r"sheet restored to ([-+0-9.eE]+) ohm/sq", (folder / "run.log").read_text(errors="replace"))
+    if len(restored) != 1:
+        raise ValueError("run.log does not give the restored sheet value once")
+    sheet = float(restored[0])
+    ohms = sheet * (31.35 - 0.0592) / 0.634 + 2 * 188.2 / (0.634 + 1.41)
+    expected = np.sqrt(4 * 1.380649e-23 * kelvin * ohms)
+    report("lone_noise_ratio", log_value(folder, "lone_density") / expected)
+    report("sampled_noise_uv", log_value(folder, "sampled_total") * 1e6)
+
+
+BENCHES = {"macro": macro, "wake": wake, "line": line, "tc": tc, "startup": startup, "leak": leak, "stab": stab, "repair": repair, "ramp": ramp, "noise": noise}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m measure.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](run_folder())
+    except (ValueError, OSError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,109 @@
+// Refresh sequencer of the Canvell sampled reference.
+
+`timescale 1ns / 1ps
+
+module canvell_seq (
+  input  logic clk,
+  input  logic pd,
+  output logic bias_en,
+  output logic buf_en,
+  output logic bg_en,
+  output logic phi_out,  // S1, bandgap side
+  output logic phi_in,   // S2, hold side
+  output logic phi_tie,  // S3, MID to VREF
+  output logic ready
+);
+
+  // SCHEDULE
+  // Cycle numbers within a frame. The wake sample only happens in the first frame.
+  localparam logic [7:0] WakeSampleEnd     = 8'd16;   // phi_in low
+  localparam logic [7:0] WakeReady         = 8'd17;   // phi_out low, ready high
+  localparam logic [7:0] WakeTie           = 8'd18;
+  localparam logic [7:0] WakeBandgapOff    = 8'd19;
+  localparam logic [7:0] BandgapOn         = 8'd236;
+  localparam logic [7:0] TieOff            = 8'd248;
+  localparam logic [7:0] SampleStart       = 8'd249;
+  localparam logic [7:0] SampleEnd         = 8'd255;  // phi_in low, then phi_out low at 0
+  localparam logic [7:0] RefreshTie        = 8'd1;
+  localparam logic [7:0] RefreshBandgapOff = 8'd2;
+
+  // STATE
+  // Wake cycle 0 starts at the third rising edge after PD falls: two edges for the
+  // synchroniser and one to load the output flops.
+  logic [1:0] pd_sync;
+  logic       released;  // PD low, synchronised
+  logic       running;   // cycle is valid
+  logic       steady;    // past the first frame
+  logic [7:0] cycle;
+
+  logic       running_next;
+  logic       steady_next;
+  logic [7:0] cycle_next;
+
+  assign released = pd_sync[1];
+
+  always_comb begin
+    running_next = released;
+    steady_next  = 1'b0;
+    cycle_next   = 8'd0;
+    if (released && running) begin
+      cycle_next  = cycle + 8'd1;
+      steady_next = steady || (cycle == 8'd255);
+    end
+  end
+
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      pd_sync <= 2'b00;
+      running <= 1'b0;
+      steady  <= 1'b0;
+      cycle   <= 8'd0;
+    end else begin
+      pd_sync <= {pd_sync[0], 1'b1};
+      running <= running_next;
+      steady  <= steady_next;
+      cycle   <= cycle_next;
+    end
+  end
+
+  // OUTPUT DECODE
+  // Each output is a flop loaded with the decode of the next state, so no output
+  // sees the counter's transitions and a cleared flop reloads on the next edge.
+  logic bg_on, out_on, in_on, tie_on, ready_on;
+
+  always_comb begin
+    if (steady_next) begin
+      bg_on  = cycle_next < RefreshBandgapOff || cycle_next >= BandgapOn;
+      out_on = cycle_next >= SampleStart;
+      in_on  = cycle_next >= SampleStart && cycle_next < SampleEnd;
+      tie_on = cycle_next >= RefreshTie && cycle_next < TieOff;
+    end else begin
+      bg_on  = cycle_next < WakeBandgapOff || cycle_next >= BandgapOn;
+      out_on = cycle_next < WakeReady || cycle_next >= SampleStart;
+      in_on  = cycle_next < WakeSampleEnd || (cycle_next >= SampleStart && cycle_next < SampleEnd);
+      tie_on = cycle_next >= WakeTie && cycle_next < TieOff;
+    end
+    ready_on = steady_next || cycle_next >= WakeReady;
+  end
+
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      bias_en <= 1'b0;
+      buf_en  <= 1'b0;
+      bg_en   <= 1'b0;
+      phi_out <= 1'b0;
+      phi_in  <= 1'b0;
+      phi_tie <= 1'b0;
+      ready   <= 1'b0;
+    end else begin
+      bias_en <= running_next;
+      buf_en  <= running_next;
+      bg_en   <= running_next && bg_on;
+      phi_out <= running_next && out_on;
+      phi_in  <= running_next && in_on;
+      phi_tie <= running_next && tie_on;
+      ready   <= running_next && ready_on;
+    end
+  end
+
+endmodule

@@ -1,0 +1,188 @@
+// Self-checking testbench of the Canvell sequencer against its cycle table.
+
+`timescale 1ns / 1ps
+
+module seq_tb;
+
+  localparam realtime Period = 1000.0;  // 1 MHz CLK
+  localparam int FrameCycles = 256;
+  localparam int SyncEdges = 3;         // rising edges from PD release to wake cycle 0
+  localparam int CheckedFrames = 3;
+  localparam int PulseSettle = 280;     // cycles watched after a PD pulse
+  localparam int MessageLimit = 30;
+
+  logic clk = 1'b0;
+  logic pd;
+  logic bias_en, buf_en, bg_en, phi_out, phi_in, phi_tie, ready;
+  logic [6:0] outputs;
+
+  assign outputs = {bias_en, buf_en, bg_en, phi_out, phi_in, phi_tie, ready};
+
+  canvell_seq dut (.*);
+
+  always #(Period / 2) clk = ~clk;
+
+  int failures = 0;
+
+  task automatic fail(input string message);
+    failures++;
+    if (failures <= MessageLimit) $display("%0.1f ns: %s", $realtime, message);
+  endtask
+
+  // CYCLE TABLE
+  // Written around the refresh rather than the frame, so it shares no decode with the
+  // design. A negative wake cycle means not yet woken.
+  function automatic logic [6:0] table_row(input int wake_cycle);
+    int n, r;
+    logic bandgap, outer, inner, tie;
+    n = wake_cycle;
+    if (n < 0) return 7'b0;
+    if (n < 236) begin
+      bandgap = n <= 18;
+      outer   = n <= 16;
+      inner   = n <= 15;
+      tie     = n >= 18;
+    end else begin
+      r = (n - 236) % FrameCycles;  // 0 when bg_en rises for a refresh
+      bandgap = r <= 21;
+      outer   = r >= 13 && r <= 19;
+      inner   = r >= 13 && r <= 18;
+      tie     = !(r >= 12 && r <= 20);
+    end
+    return {1'b1, 1'b1, bandgap, outer, inner, tie, n >= 17};
+  endfunction
+
+  // REFERENCE TIMELINES
+  // wake_edges counts rising edges since PD was last released. old_edges keeps
+  // counting through a PD pulse, for the case where the pulse has no effect.
+  int wake_edges = -1000;
+  int old_edges = -1000;
+
+  always @(posedge clk or posedge pd) begin
+    if (pd) wake_edges <= 0;
+    else    wake_edges <= wake_edges + 1;
+  end
+
+  always @(posedge clk) old_edges <= old_edges + 1;
+
+  // PD pulse window
+  bit window = 1'b0;
+  bit match_old, match_new;
+  int pulse_runs = 0;
+  int restarts = 0;
+
+  // SAMPLE CHECK
+  // Outputs are sampled at the falling edge, half a cycle after they change.
+  logic [6:0] expected;
+  logic [6:0] previous, before_previous;
+  bit pd_seen = 1'b1;
+  int history = 0;
+
+  always @(posedge pd) begin
+    pd_seen = 1'b1;
+  end
+
+  always @(negedge clk) begin
+    expected = pd ? 7'b0 : table_row(wake_edges - SyncEdges);
+
+    if ((^outputs) === 1'bx)
+      fail($sformatf("unknown output %b", outputs));
+    else if (window) begin
+      match_new &= outputs == expected;
+      match_old &= outputs == table_row(old_edges - SyncEdges);
+    end else if (outputs !== expected)
+      fail($sformatf("wake cycle %0d: outputs %b, expected %b", wake_edges - SyncEdges,
+                     outputs, expected));
+
+    // invariants hold between two samples with no PD in between
+    if (pd_seen || pd) history = 0;
+    else history++;
+    pd_seen = 1'b0;
+    if (history >= 1) check_transitions();
+    before_previous = previous;
+    previous = outputs;
+  end
+
+  // INVARIANTS
+  // Bit positions in outputs: 4 bg_en, 3 phi_out, 2 phi_in, 1 phi_tie.
+  task automatic check_transitions();
+    if (previous[4] && !outputs[4]) begin
+      if (!outputs[3] && !outputs[1])
+        fail("bg_en fell while phi_out and phi_tie were low, MID floats");
+      else if (!(previous[1] && outputs[1]))
+        fail("bg_en fell less than one cycle after phi_tie rose");
+    end
+    if (previous[2] && !outputs[2] && !outputs[3])
+      fail("phi_in and phi_out fell together, S2 did not open first");
+    if (previous[3] && !outputs[3] && history >= 2 && !(before_previous[2] && !previous[2]))
+      fail("phi_out fell other than one cycle after phi_in");
+    if (outputs[2] && !outputs[3])
+      fail("phi_in high with phi_out low");
+    if ((outputs[3] || outputs[2]) && !outputs[4])
+      fail("a phase switch closed on a bandgap that is off");
+  endtask
+
+  // S3 must never overlap S1 or S2, at any instant
+  always @(outputs) begin
+    if (phi_tie === 1'b1 && (phi_out === 1'b1 || phi_in === 1'b1))
+      fail("phi_tie overlaps phi_out or phi_in");
+  end
+
+  // STIMULUS
+  // PD is set in the NBA region, so that at power-up the flops see the edge after
+  // every process has started waiting on it.
+  task automatic wake_from_reset();
+    pd <= 1'b1;
+    repeat (2) @(posedge clk);
+    #10 pd = 1'b0;
+  endtask
+
+  task automatic pulse_run(input int at_cycle, input realtime offset, input realtime width);
+    int guard;
+    wake_from_reset();
+    guard = 0;
+    do begin
+      @(posedge clk);
+      #1 guard++;
+    end while (wake_edges - SyncEdges != at_cycle && guard < 2 * FrameCycles);
+
+    #(offset - 1.0);
+    old_edges = wake_edges;
+    match_old = 1'b1;
+    match_new = 1'b1;
+    window = 1'b1;
+    pd = 1'b1;
+    #(width) pd = 1'b0;
+    repeat (PulseSettle) @(posedge clk);
+    @(negedge clk);
+
+    window = 1'b0;
+    pulse_runs++;
+    if (match_new) restarts++;
+    if (!match_old && !match_new)
+      fail($sformatf("PD pulse of %0.1f ns at wake cycle %0d, %0.1f ns after the edge: neither ignored nor a whole wake-up",
+                     width, at_cycle, offset));
+  endtask
+
+  realtime widths[3] = '{1.0, Period / 2, 1.5 * Period};
+  realtime offsets[2] = '{100.0, 700.0};
+
+  initial begin
+    // wake and three frames after a release just after an edge
+    wake_from_reset();
+    repeat (SyncEdges + CheckedFrames * FrameCycles + 4) @(posedge clk);
+    @(negedge clk);
+
+    // PD pulses from the synchroniser through a whole frame and its refresh
+    foreach (widths[w])
+      foreach (offsets[o])
+        for (int at_cycle = -2; at_cycle < 20 + FrameCycles; at_cycle++)
+          pulse_run(at_cycle, offsets[o], widths[w]);
+
+    $display("%0d PD pulses, %0d ended in a whole wake-up", pulse_runs, restarts);
+    $display("failures = %0d", failures);
+    if (failures > 0) $fatal(1, "sequencer bench failed");
+    $finish;
+  end
+
+endmodule
