@@ -3,7 +3,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 COSIM := build/cosim/canvell_seq_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim typ corners test pytest signoff core model logic datasheet clean
+.PHONY: all netlists cosim typ corners test pytest signoff miller-check core model logic datasheet clean
 
 all: netlists cosim
 
@@ -38,6 +38,10 @@ pytest: all
 
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# WAKE BENCH AGAINST A TEN TIMES LARGER MILLER CAPACITOR, RECORDED IN THE DESIGN NOTES
+miller-check:
+	sh scripts/patched_run.sh tests/faults/compensation_x10.patch wake tt ss ff
 
 # NOT BUILT YET
 core model datasheet:

@@ -25,9 +25,10 @@ First review
      - high
      - The final value is VREF held after the first refresh, and the wake bench runs through
        it. The wake sample opens at cycle 16. PD is released just after a CLK edge.
-     - ``wake`` bench (``wake.wake_us`` against the post-refresh value). The run with the
-       Miller capacitor ten times larger is recorded in the design notes. The planted
-       compensation fault is not built yet.
+     - ``wake`` bench (``wake.wake_us`` against the post-refresh value). ``make
+       miller-check`` runs it with the Miller capacitor ten times larger; it reads over
+       20 us only at ss (18.3 us at tt, 15.2 us at ff), as recorded in the design notes.
+       The planted compensation fault is not built yet.
    * - DR2
      - ngspice drops res_xhigh_po's temperature coefficient, worth about 50 ppm/C of VREF
        that a plain temperature sweep cannot show.
@@ -44,7 +45,10 @@ First review
      - medium
      - A ``.noise`` estimate of the tracking state through the sampling pole, stated as an
        estimate.
-     - ``noise`` bench, after a check that res_xhigh_po makes 4kTR noise.
+     - ``noise`` bench. Its check of a lone res_xhigh_po shows that the kit's body makes
+       no thermal noise in ngspice (4% of 4kTR), so the bench adds a noise-only resistor
+       across every body in the bandgap. The estimate, 0.60 mV rms at tt, is four times the
+       plan and stands as a missed stretch row.
    * - DR4
      - bg_en fell with phi_out, so MID floated beside a dead bandgap for one cycle.
      - medium
@@ -57,14 +61,16 @@ First review
        leakage, so the simulated droop was the simulator's.
      - medium
      - Droop and leakage runs set gmin to 1e-15 S, and every MOSFET has junction areas.
-     - ``leak`` bench (droop at gmin 1e-15 and 1e-16, and at 27 C beside the corner's
-       temperature); ``macro.droop_mv`` runs at gmin 1e-15.
+     - ``leak`` bench with the project's rows ``leak_gmin_pct`` (the droop moves 5.2%
+       between gmin 1e-15 and 1e-16 at ff) and ``leak_temp_pct`` (28% between 27 and
+       70 C); ``macro.droop_mv`` runs at gmin 1e-15.
    * - DR6
      - After a slow supply ramp with PD low, READY rose with VREF 42 mV off.
      - medium
      - The host holds PD high until both supplies are in range, and the refresh samples for
        six cycles.
-     - Not built yet: the ramp run with PD held and the ss run with HOLD set 30 mV low.
+     - ``ramp`` bench (PD held through a 100 us ramp, row ``ramp_wake_us``) and ``repair``
+       bench at ss (HOLD set 30 mV low, row ``repair_error_mv``, 0.19 mV).
    * - DR7
      - PD reached bias_gen directly and the sequencer as clears, so a runt could stop one
        and not the other.

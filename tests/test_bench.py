@@ -1,0 +1,183 @@
+import re
+
+import numpy as np
+import pytest
+
+from measure import bench, figures
+
+CYCLE = 1e-6
+RELEASE = 10.51e-6
+CYCLE0 = 13.5e-6              # third rising clock edge after PD falls
+HIGH = 1.8
+
+
+def write_record(path, time, vectors):
+    names = ["time"] + list(vectors)
+    rows = np.column_stack([time] + [np.asarray(values, dtype=float) for values in vectors.values()])
+    lines = [" ".join(f"{name:>18}" for name in names)]
+    lines += [" ".join(f"{value: .10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def window(time, start, end):
+    return np.where((time >= start) & (time < end), HIGH, 0.0)
+
+
+def cold_wake(refresh_cycle=249):
+    time = np.arange(0, 29201) * 0.01e-6
+    pd = np.where(time < RELEASE, HIGH, 0.0)
+    phi_in = window(time, CYCLE0, CYCLE0 + 16 * CYCLE) + window(time, CYCLE0 + refresh_cycle * CYCLE,
+                                                                 CYCLE0 + (refresh_cycle + 6) * CYCLE)
+    return time, pd, phi_in
+
+
+def figures_printed(capsys):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M)}
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+# FRAME
+def test_frame_reads_the_sequencer_events(tmp_path):
+    time, pd, phi_in = cold_wake()
+    write_record(tmp_path / "wake.dat", time, {"v(pd)": pd, "v(phi_in)": phi_in})
+    frame = bench.Frame(tmp_path / "wake.dat")
+    assert frame.release == pytest.approx(RELEASE, abs=0.06e-6)
+    assert frame.cycle0 == pytest.approx(CYCLE0, abs=0.06e-6)
+    assert frame.refresh_sample == pytest.approx(CYCLE0 + 255 * CYCLE, abs=0.06e-6)
+    assert frame.held_time == pytest.approx(CYCLE0 + 275 * CYCLE, abs=0.06e-6)
+
+
+def test_frame_rejects_a_refresh_out_of_place(tmp_path):
+    time, pd, phi_in = cold_wake(refresh_cycle=239)
+    write_record(tmp_path / "wake.dat", time, {"v(pd)": pd, "v(phi_in)": phi_in})
+    with pytest.raises(ValueError, match="first refresh sample"):
+        bench.Frame(tmp_path / "wake.dat")
+
+
+# MACRO
+def test_macro_figures_from_a_known_record(run_folder, capsys):
+    time, pd, phi_in = cold_wake()
+    wake_sample = CYCLE0 + 16 * CYCLE
+    refresh_sample = CYCLE0 + 255 * CYCLE
+    slope = -0.1e-3 / 256e-6
+    vref = np.where(time < wake_sample, 0.6005, 0.6003 + slope * (time - wake_sample))
+    vref = np.where(time >= refresh_sample, 0.6010 - 0.2e-3 + slope * (time - refresh_sample), vref)
+    live = 0.6010
+    vref = np.where((time >= CYCLE0 + 236 * CYCLE) & (time < refresh_sample), live, vref)
+    supply = -np.where((time >= CYCLE0 + 236 * CYCLE) & (time < CYCLE0 + 258 * CYCLE), 12e-6, 2e-6)
+    write_record(run_folder / "macro.dat", time, {
+        "v(vref)": vref, "i(vdda_host)": supply, "v(pd)": pd, "v(phi_in)": phi_in,
+        "v(xdut.hold)": vref, "v(xdut.vbg)": vref + 1e-6, "v(xdut.mid)": vref - 0.01})
+    bench.macro(run_folder)
+    printed = figures_printed(capsys)
+    assert printed["droop_mv"] == pytest.approx(0.1, rel=0.01)
+    assert printed["pedestal_mv"] == pytest.approx(0.2, rel=0.02)
+    assert printed["vref_v"] == pytest.approx(0.6008 + slope * 20e-6, abs=1e-6)
+    assert printed["iavg_ua"] == pytest.approx((22 * 12 + 234 * 2) / 256, rel=1e-3)
+    assert printed["hold_minus_vbg_uv"] == pytest.approx(-1.0, rel=1e-3)
+
+
+# WAKE
+def test_wake_reads_settling_against_the_held_value(run_folder, capsys):
+    time, pd, phi_in = cold_wake()
+    vref = np.where(time < RELEASE + 8e-6, 0.0, 0.6)
+    write_record(run_folder / "wake.dat", time, {"v(vref)": vref, "v(pd)": pd, "v(phi_in)": phi_in})
+    bench.wake(run_folder)
+    assert figures_printed(capsys)["wake_us"] == pytest.approx(8.0, abs=0.11)
+
+
+def test_wake_fails_when_vref_leaves_the_band_before_the_refresh(run_folder, capsys):
+    time, pd, phi_in = cold_wake()
+    vref = np.where(time < RELEASE + 8e-6, 0.0, 0.6)
+    vref = np.where((time > 100e-6) & (time < 101e-6), 0.5985, vref)
+    write_record(run_folder / "wake.dat", time, {"v(vref)": vref, "v(pd)": pd, "v(phi_in)": phi_in})
+    bench.wake(run_folder)
+    assert figures_printed(capsys)["wake_us"] == pytest.approx(101e-6 * 1e6 - RELEASE * 1e6, abs=0.11)
+
+
+# LINE
+@pytest.mark.parametrize("low,high", [(0.5990, 0.6012), (0.6012, 0.5990)])
+def test_line_is_the_magnitude_in_both_orders(run_folder, capsys, low, high):
+    time, pd, phi_in = cold_wake()
+    for name, level in (("line_low.dat", low), ("line_high.dat", high)):
+        write_record(run_folder / name, time, {"v(vref)": np.full_like(time, level), "v(pd)": pd,
+                                               "v(phi_in)": phi_in})
+    bench.line(run_folder)
+    assert figures_printed(capsys)["line_mv"] == pytest.approx(2.2, rel=1e-6)
+
+
+# STARTUP
+def startup_record(slow_name, folder):
+    time = np.arange(0, 901) * 0.1e-6
+    bias_en = window(time, 1e-6, 90e-6)
+    bg_en = window(time, 1e-6, 25e-6) + window(time, 60e-6, 90e-6)
+    fast = np.where(time < 1.5e-6, 0.0, 100e-9)
+    slow = np.where(time < 4e-6, 0.0, 100e-9)
+    vbg = np.where(time < 5e-6, 0.0, 0.6)
+    vbg = np.where((time > 25e-6) & (time < 62e-6), 0.0, vbg)
+    currents = {"i(vbuf_meter)": fast, "i(vamp_meter)": fast}
+    currents[slow_name] = slow
+    write_record(folder / "startup.dat", time, {**currents, "v(vbg)": vbg, "v(bias_en)": bias_en,
+                                                "v(bg_en)": bg_en})
+
+
+@pytest.mark.parametrize("slow_name", ["i(vbuf_meter)", "i(vamp_meter)"])
+def test_startup_takes_the_slower_output_and_start(run_folder, capsys, slow_name):
+    startup_record(slow_name, run_folder)
+    bench.startup(run_folder)
+    printed = figures_printed(capsys)
+    assert printed["bias_start_us"] == pytest.approx(3.0, abs=0.2)
+    assert printed["bgr_cold_start_us"] == pytest.approx(4.0, abs=0.2)
+    assert printed["bgr_restart_us"] == pytest.approx(2.0, abs=0.2)
+    assert printed["bgr_start_us"] == pytest.approx(4.0, abs=0.2)
+
+
+# STABILITY
+def test_loop_gain_from_both_injections(run_folder):
+    frequency = np.logspace(1, 9, 321)
+    gain = 1e4 / ((1 + 1j * frequency / 100.0) * (1 + 1j * frequency / 2e6))
+    source, load = 5e3, 20e3
+    # Driver side and load side of the series source, and the current into the driver
+    load_side = 1 / (1 + gain + source / load)
+    driver_side = load_side - 1
+    into_driver = (gain + 1) * (load / source) / (1 + (gain + 1) * load / source)
+    path_v, path_i = run_folder / "stab_x_v.dat", run_folder / "stab_x_i.dat"
+    path_v.write_text("time v(a) v(a) v(b) v(b)\n".replace("time", "frequency") + "\n".join(
+        f"{f:.10e} {a.real:.12e} {a.imag:.12e} {b.real:.12e} {b.imag:.12e}"
+        for f, a, b in zip(frequency, driver_side, load_side)) + "\n")
+    path_i.write_text("frequency i(vp) i(vp)\n" + "\n".join(
+        f"{f:.10e} {c.real:.12e} {c.imag:.12e}" for f, c in zip(frequency, into_driver)) + "\n")
+    _, loop = bench.loop_gain(run_folder, "x", "a", "b", "vp")
+    assert np.allclose(loop, gain * load / (load + source), rtol=1e-6)
+    expected = figures.phase_margin(frequency, gain * load / (load + source))
+    assert figures.phase_margin(frequency, loop) == pytest.approx(expected, rel=1e-6)
+
+
+# TEMPERATURE
+def test_tc_needs_the_whole_range(run_folder, capsys):
+    lines = [f"tc_point {t} 0.6" for t in range(0, 70, 10)] + [f"tc_flat_point {t} 0.6" for t in range(0, 70, 10)]
+    (run_folder / "run.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="not 0 to 70 C"):
+        bench.tc(run_folder)
+
+
+def test_tc_box_method_from_the_log(run_folder, capsys):
+    temperatures = list(range(0, 80, 10))
+    lines = [f"tc_point {t} {0.6 + 1e-6 * t:.9f}" for t in temperatures]
+    lines += [f"tc_flat_point {t} {0.6 + 30e-6 * t:.9f}" for t in temperatures]
+    (run_folder / "run.log").write_text("\n".join(lines) + "\n")
+    bench.tc(run_folder)
+    printed = figures_printed(capsys)
+    assert printed["tc_ppm"] == pytest.approx(70e-6 / (0.600035 * 70) * 1e6, rel=1e-4)
+    assert printed["tc_flat_ppm"] == pytest.approx(2100e-6 / (0.601050 * 70) * 1e6, rel=1e-4)
+
+
+def test_missing_record_fails_through_main(run_folder, capsys):
+    assert bench.main(["macro"]) == 1
+    assert "no such record" in capsys.readouterr().err
+    assert bench.main(["nothing"]) == 2

@@ -15,8 +15,11 @@ Figures are from schematic simulations at the corner named.
   `.csparam` of res_high_po's sheet (the kit moves both with the res corner) and the
   temperature from the deck's `.temp`, so no analysis runs before the restore.
 - **Operating points landed in false states.** The tc bench's first cut stepped temperature with
-  `.op`, and two of eight points gave VREF of 1.80 V and 0.27 V. Fix: every static level is the
-  end of a 40 us transient from all blocks off, so the start-up circuits choose the state.
+  `.op`, and two of eight points gave VREF of 1.80 V and 0.27 V. A transient from all blocks off
+  was not enough either, because its own starting operating point put node b of the bandgap at
+  -508 V at 0 C. Fix: the supplies ramp from zero and every transient starts with `uic`. The
+  stability and noise benches need an operating point, and their measurements fail unless VBG is
+  between 0.5 and 0.7 V in it. Node sets near VBE made it worse (VBG at 1.74 V), so there are none.
 - **`reset` restores the deck's `.temp`.** A temperature set with `option temp` before `reset`
   is lost. Fix: the tc bench sets it after each `reset`.
 - **Trapezoidal ringing.** Currents through zero-volt ammeters alternated between 10 and 205 nA
@@ -54,3 +57,42 @@ Figures are from schematic simulations at the corner named.
   (58 ps).
 - **S1 plus S2 was 48 kohm at ss** with a minimum S1 (192 ns on 4 pF). S1 is now 0.84 um wide
   (30 kohm).
+
+## Bandgap
+
+- **Some PMOS sizes stopped ngspice.** Total widths of 3 to 7 um at L of 2 um or more fall in
+  model bins with negative Vsat or Pclm, and so does 0.42/20 at ss. Widths are 2 um or at least
+  8 um, and 0.6 um at L=20.
+- **Phase margin 37 deg** with a 1 pF Miller capacitor and 40 kohm. Now 2.9 pF and 63 kohm
+  (68 to 74 deg over the corners).
+- **TC of 64 ppm/C at ff.** Leakage of a minimum-length pull-up into the first stage gave
+  0.48 mV of op-amp offset at ff, 70 C. The pull-ups are 0.42/0.5 (8.5 ppm/C at ff).
+- **Start-up ringing and overshoot.** A strong gate pull coupled through the Miller capacitor
+  into the first stage and oscillated at several MHz from a held zero state, and overshot VBG by
+  15% from off. The start-up circuit now pulls weakly and lifts node a through a follower, so the
+  op-amp drives the gate down itself.
+- **Open: slow recovery from a held zero state at ss.** The input pair has almost no drive near
+  0.52 V, so the start-up circuit takes 65 us at ss to clear a zero state forced from outside. A
+  normal start from off takes 7.3 us at ss.
+
+## Macro
+
+- **VREF stepped 1.1 mV when the bandgap switched off.** The op-amp opened its bias path while
+  off, so the bias generator's output to it swung from 0.53 V to VDDA, kicked the shared mirror
+  and moved the buffer's bias for about a microsecond. The wake-up read 22.5 us at tt because of
+  the step at wake cycle 19. Fix: the op-amp's bias diode stays on and only the current sources
+  are disconnected while off (0.1 uA more on average). The step across a refresh is now 0.22 mV
+  at tt and 0.33 mV at ff, and the project's row `refresh_glitch_mv` holds it under 1 mV.
+- **The first start-up circuit drew about 100 uA** for tens of nanoseconds at each switch-on,
+  and VDDA dipped 1 mV through the bench's 10 ohm source. The weak start-up pull of the present
+  bandgap replaced it.
+- **A Miller capacitor ten times larger is caught at ss only.** `make miller-check` gives
+  wake_us of 18.3 us at tt and 15.2 us at ff, and at ss VREF is not within 1 mV before the
+  refresh. The op-amp is fast enough that the slip costs less than the 20 us budget except at ss.
+- **Sampled noise is four times the plan.** The `noise` bench estimates 0.52 to 0.70 mV rms
+  frozen at each refresh. The op-amp's input pair dominates, and quadrupling its area only took
+  the figure from 0.49 to 0.42 mV in a block-level run. The remaining knobs are outside the
+  bandgap: a lower sampling bandwidth (a series resistor during the refresh sample, or a larger
+  hold capacitor) or more op-amp current.
+- **The mismatch sigma is 16.3 mV**, twice the stretch figure of 8.33 mV. The op-amp's offset
+  reaches VREF multiplied by about 6, and nothing is trimmed.
