@@ -70,6 +70,7 @@ make typ     # the whole macro at tt: one cold wake-up and one refresh, printing
 make test    # what CI runs: netlists, the cosim library, pytest, signoff on every configuration
 ```
 
+`make test` took 135 s on a clean clone with 8 cores (`.ci/run` prints its own time).
 `make corners` runs every bench over the corners and the mismatch samples. `make core`,
 `make model` and `make datasheet` are not built yet and say so; `make logic` runs the Icarus
 tests and then stops, because the flow is not built yet.

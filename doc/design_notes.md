@@ -1,7 +1,10 @@
 # Design notes
 
 Each entry is a failure met while building the first cut, with its cause and the fix taken.
-Figures are from schematic simulations at the corner named.
+Every figure is from a schematic simulation at the corner named. Figures of the macro come from
+the benches named, run by `signoff run signoff/canvell.toml` or `make miller-check`. Figures of
+a single block come from block-level test decks run while that block was designed, which are
+not kept in the project.
 
 ## Simulation setup
 
