@@ -5,7 +5,8 @@ The plan was reviewed twice before design work, by readers who had no part in it
 worked concrete cases through the specification, the architecture and the locked limits by
 hand. The table keeps each fault they could show, the fix taken into the plan, and the test
 or run that covers it now. "Not built yet" means the part that the test needs does not exist,
-and the item stands in ``signoff/pending``.
+and the item stands in ``signoff/pending``. Every figure in the table is from the schematic,
+made by ``signoff run signoff/canvell.toml`` or ``make miller-check``.
 
 First review
 ------------

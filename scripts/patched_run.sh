@@ -1,5 +1,5 @@
 #!/bin/sh
-# Run benches on a patched copy of the committed tree: patched_run.sh PATCH BENCH CORNER...
+# Run a bench on a patched copy of the committed tree (HEAD): patched_run.sh PATCH BENCH CORNER...
 set -eu
 
 if [ $# -lt 3 ]; then
@@ -19,6 +19,10 @@ git -C "$root" archive HEAD | tar -x -C "$copy"
 cd "$copy"
 patch -p1 --quiet < "$patch_file"
 make netlists cosim > build.log 2>&1 || { tail -n 20 build.log >&2; exit 1; }
+# A corner whose run fails still prints its line; one that prints none fails the script
+status=0
 for corner in "$@"; do
-    signoff sim signoff/canvell.toml "$bench" --corner "$corner" | grep "^$bench " || true
+    signoff sim signoff/canvell.toml "$bench" --corner "$corner" > "sim_$corner.log" 2>&1 || true
+    grep "^$bench $corner" "sim_$corner.log" || { echo "$bench $corner: no result, see $copy/sim_$corner.log" >&2; status=1; }
 done
+exit $status

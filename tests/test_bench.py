@@ -147,7 +147,7 @@ def test_loop_gain_from_both_injections(run_folder):
     driver_side = load_side - 1
     into_driver = (gain + 1) * (load / source) / (1 + (gain + 1) * load / source)
     path_v, path_i = run_folder / "stab_x_v.dat", run_folder / "stab_x_i.dat"
-    path_v.write_text("time v(a) v(a) v(b) v(b)\n".replace("time", "frequency") + "\n".join(
+    path_v.write_text("frequency v(a) v(a) v(b) v(b)\n" + "\n".join(
         f"{f:.10e} {a.real:.12e} {a.imag:.12e} {b.real:.12e} {b.imag:.12e}"
         for f, a, b in zip(frequency, driver_side, load_side)) + "\n")
     path_i.write_text("frequency i(vp) i(vp)\n" + "\n".join(
