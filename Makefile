@@ -1,9 +1,11 @@
 LEAVES := bias_gen bgr_core bgr_opamp bgr_startup tswitch hold_cap vbuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 COSIM := build/cosim/canvell_seq_cosim.so
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard $(LEAVES:%=layout/%.tcl)))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim typ corners test pytest signoff miller-check core model logic datasheet clean
+.PHONY: all netlists cosim layout typ corners crossings test pytest signoff miller-check core model logic datasheet clean
 
 all: netlists cosim
 
@@ -20,6 +22,16 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 $(COSIM): rtl/canvell_seq.sv rtl/canvell_seq_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh build/cosim
 
+# LEAF LAYOUTS
+# Magic goes on after a script error and exits 0, so the written files are the test
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.mag
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ -a -s build/layout/$*.mag || { echo "magic wrote no layout for $*, see build/layout/$*.log" >&2; exit 1; }
+
 # MACRO AT THE TYPICAL CORNER
 typ: all
 	signoff sim signoff/canvell.toml macro --corner tt
@@ -27,6 +39,10 @@ typ: all
 # EVERY BENCH OVER THE CORNERS AND THE MISMATCH SAMPLES
 corners: all
 	signoff run signoff/canvell.toml --only spec
+
+# SHORTEST BENCHES AT THE CROSSINGS, ONCE BEFORE THE CORNERS ARE CLOSED (NOT IN CI)
+crossings: all
+	python3 scripts/crossings.py
 
 # WHAT CI RUNS
 test: all pytest signoff

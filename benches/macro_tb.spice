@@ -1,7 +1,7 @@
 * CANVELL MACRO TESTBENCH
 * The whole macro with its sequencer in the loop. The host supplies, clock and
 * power-down pin reach the macro through real source impedances and edges.
-.include spice/bgr.spice
+.include spice/canvell_core.spice
 .include spice/canvell_analog.spice
 .include spice/canvell_seq_io.spice
 .include spice/res_temp.spice

@@ -1,5 +1,5 @@
 canvell noise: sampled noise of the bandgap on HOLD in the tracking state
-.include spice/bgr.spice
+.include spice/canvell_core.spice
 .include spice/canvell_analog.spice
 .include spice/canvell_seq_io.spice
 .include spice/res_temp.spice
@@ -16,7 +16,7 @@ xio VDDD 0 logic_high logic_high logic_high logic_high logic_high 0 logic_high
 + bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
 
 * MACRO AND LOAD
-xdut VDDA 0 bias_en buf_en bg_en phi_out phi_in phi_tie vref canvell_analog
+xdut VDDA 0 bias_en buf_en bg_en phi_out phi_in phi_tie vref gate a b canvell_analog_leaves
 cload vref 0 10p
 
 * POLY RESISTOR NOISE
@@ -32,18 +32,18 @@ cload vref 0 10p
 rnoisy p n {rbody}
 rcancel p n {-1.001*rbody} noisy=0
 .ends body_noise
-xn_r1a1 xdut.xbgr.xcore.r1a_1 xdut.xbgr.a body_noise rbody={rbody_r1}
-xn_r1a2 xdut.xbgr.xcore.r1a_2 xdut.xbgr.xcore.r1a_1 body_noise rbody={rbody_r1}
-xn_r1a3 xdut.xbgr.xcore.r1a_3 xdut.xbgr.xcore.r1a_2 body_noise rbody={rbody_r1}
-xn_r1a4 0 xdut.xbgr.xcore.r1a_3 body_noise rbody={rbody_r1}
-xn_r0 xdut.xbgr.xcore.q2_emitter xdut.xbgr.b body_noise rbody={rbody_r0}
-xn_r1b1 xdut.xbgr.xcore.r1b_1 xdut.xbgr.b body_noise rbody={rbody_r1}
-xn_r1b2 xdut.xbgr.xcore.r1b_2 xdut.xbgr.xcore.r1b_1 body_noise rbody={rbody_r1}
-xn_r1b3 xdut.xbgr.xcore.r1b_3 xdut.xbgr.xcore.r1b_2 body_noise rbody={rbody_r1}
-xn_r1b4 0 xdut.xbgr.xcore.r1b_3 body_noise rbody={rbody_r1}
-xn_r4a xdut.xbgr.xcore.r4_1 xdut.vbg body_noise rbody={rbody_r4}
-xn_r4b 0 xdut.xbgr.xcore.r4_1 body_noise rbody={rbody_r4}
-xn_rz xdut.xbgr.xamp.zero xdut.xbgr.xamp.first body_noise rbody={rbody_rz}
+xn_r1a1 xdut.xcore.xcore.r1a_1 a body_noise rbody={rbody_r1}
+xn_r1a2 xdut.xcore.xcore.r1a_2 xdut.xcore.xcore.r1a_1 body_noise rbody={rbody_r1}
+xn_r1a3 xdut.xcore.xcore.r1a_3 xdut.xcore.xcore.r1a_2 body_noise rbody={rbody_r1}
+xn_r1a4 0 xdut.xcore.xcore.r1a_3 body_noise rbody={rbody_r1}
+xn_r0 xdut.xcore.xcore.q2_emitter b body_noise rbody={rbody_r0}
+xn_r1b1 xdut.xcore.xcore.r1b_1 b body_noise rbody={rbody_r1}
+xn_r1b2 xdut.xcore.xcore.r1b_2 xdut.xcore.xcore.r1b_1 body_noise rbody={rbody_r1}
+xn_r1b3 xdut.xcore.xcore.r1b_3 xdut.xcore.xcore.r1b_2 body_noise rbody={rbody_r1}
+xn_r1b4 0 xdut.xcore.xcore.r1b_3 body_noise rbody={rbody_r1}
+xn_r4a xdut.xcore.xcore.r4_1 xdut.vbg body_noise rbody={rbody_r4}
+xn_r4b 0 xdut.xcore.xcore.r4_1 body_noise rbody={rbody_r4}
+xn_rz xdut.xcore.xamp.zero xdut.xcore.xamp.first body_noise rbody={rbody_rz}
 
 * LONE RESISTOR CHECK
 * One kit res_xhigh_po alone, to show in every run whether the kit's body is silent
@@ -52,6 +52,11 @@ ilone 0 lone dc 0 ac 1
 
 .control
 set num_threads=1
+
+* The kit's res_xhigh_po can hold node b at hundreds of volts in a plain operating-point
+* search. Going straight to gmin stepping, from 1e-13 S, lands on the working state at
+* every corner, and the bench still fails unless VBG is between 0.5 and 0.7 V.
+option noopiter gmin=1e-13
 op
 let noise_vbg = v(xdut.vbg)
 echo "noise_vbg_v = $&noise_vbg"

@@ -18,7 +18,7 @@ xio VDDD 0 logic_high logic_high logic_high logic_high logic_high 0 logic_high
 * source and a zero current source there leave the operating point untouched.
 xcore VDDA 0 bg_en gate a b vbg bgr_core
 xamp VDDA 0 bg_en ibias_amp b a amp_out bgr_opamp
-xstart VDDA 0 bg_en gate a bgr_startup
+xstart VDDA 0 bg_en a bgr_startup
 vprobe_bgr gate amp_out dc 0 ac 0
 iprobe_bgr 0 gate dc 0 ac 0
 cwire_gate gate 0 6f
@@ -40,6 +40,10 @@ cload vref 0 10p
 
 .control
 set num_threads=1
+
+* A plain operating-point search can settle the bandgap in a false state, so gmin
+* stepping starts at once; the post-processing still checks VBG
+option noopiter
 set wr_vecnames
 set wr_singlescale
 op

@@ -1,7 +1,7 @@
 * CANVELL STATIC TRACKING TESTBENCH
 * Bandgap, switch and buffer held in the tracking state: S1 and S2 closed, S3 open.
 * The enables come from the sequencer's output cells, driven here by static levels.
-.include spice/bgr.spice
+.include spice/canvell_core.spice
 .include spice/canvell_analog.spice
 .include spice/canvell_seq_io.spice
 .include spice/res_temp.spice
@@ -23,6 +23,6 @@ vtrack track_l 0 pwl(0 0 1u 0 1.002u {supply_d})
 xio VDDD 0 track_l track_l track_l track_l track_l 0 track_l
 + bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
 
-* MACRO AND LOAD
-xdut VDDA 0 bias_en buf_en bg_en phi_out phi_in phi_tie vref canvell_analog
+* LOAD
+* The deck instantiates the macro as xdut, on the drawn core or on the leaf schematics
 cload vref 0 10p

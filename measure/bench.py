@@ -138,8 +138,9 @@ def startup(folder):
     cold_edge = figures.rising_edge(time, bg_en)
     off_edge = figures.falling_edge(time, bg_en, cold_edge)
     restart_edge = figures.rising_edge(time, bg_en, off_edge)
-    # Final values are read a microsecond before the bandgap is switched off
-    cold_end = off_edge - CYCLE
+    # Final values are read a microsecond before the wake sample's phases move
+    phi_in = read_signal(path, "v(phi_in)")[1]
+    cold_end = figures.falling_edge(time, phi_in, cold_edge) - CYCLE
 
     # Bias current within 5% of its final value, on both outputs
     bias_times = []
@@ -157,19 +158,94 @@ def startup(folder):
     report("bgr_restart_us", restart * 1e6)
     report("bgr_start_us", max(cold, restart) * 1e6)
 
+    # Overshoot of each start against the value it settles to
+    report("bgr_cold_peak_pct", figures.overshoot(time, vbg, cold_edge, cold_end) * 100)
+    report("bgr_restart_peak_pct", figures.overshoot(time, vbg, restart_edge) * 100)
+
+    # Release from the held zero state, in its own record
+    zero_path = folder / "startup_zero.dat"
+    zero_time, clamp = read_signal(zero_path, "v(clamp)")
+    zero_vbg = read_signal(zero_path, "v(vbg)")[1]
+    release = figures.falling_edge(zero_time, clamp)
+    # The release must reach the VBG of the normal cold start
+    final = float(np.interp(cold_end, time, vbg))
+    try:
+        released = figures.settle_time(zero_time, zero_vbg, release, 0.01, final=final, relative=True)
+    except ValueError:
+        # A core that never leaves the zero state gets the rest of the record, a lower bound
+        print(f"startup: VBG is not within 1% of {final:.4g} V by the end of the held-zero record",
+              file=sys.stderr)
+        released = zero_time[-1] - release
+    report("bgr_zero_release_us", released * 1e6)
+
+
+LEAK_WINDOW = (40e-6, 50e-6)    # HOLD currents are averaged here
+LEAK_EARLIER = (30e-6, 40e-6)   # and must agree with this window, so nothing is still settling
+LEAK_HOLD_V = 0.6
+
+
+def hold_currents(path):
+    """Currents into HOLD (A), by device, averaged over the end of one leak record."""
+    names = ("v(hold)", "v(xdut.mid)", "v(vref)", "source", "core_meter", "gate_meter",
+             "n_ibd", "n_igidl", "p_ibs", "p_igisl")
+    time = read_signal(path, names[0])[0]
+    record = {name: read_signal(path, name)[1] for name in names}
+
+    def mean(name, window):
+        inside = (time >= window[0]) & (time <= window[1])
+        if time[0] > window[0] or time[-1] < window[1] or np.count_nonzero(inside) < 5:
+            raise ValueError(f"{path}: too few points between {window[0]:.3g} and {window[1]:.3g} s")
+        return float(np.mean(record[name][inside]))
+
+    # Hold state: HOLD at its source, VREF following it and MID tied to VREF
+    hold = mean("v(hold)", LEAK_WINDOW)
+    if abs(hold - LEAK_HOLD_V) > 1e-3:
+        raise ValueError(f"{path}: HOLD at {hold:.4g} V, not held at {LEAK_HOLD_V} V")
+    for name in ("v(vref)", "v(xdut.mid)"):
+        level = mean(name, LEAK_WINDOW)
+        if abs(level - hold) > 20e-3:
+            raise ValueError(f"{path}: {name} at {level:.4g} V with HOLD at {hold:.4g} V, not the hold state")
+
+    # The n-channel convention: ibd and ibs flow from the bulk into the drain and source,
+    # and GIDL from the drain or source into the bulk. A p-channel device's currents are
+    # the negative of what it reports.
+    signs = {"n_junction": ("n_ibd", 1), "n_gidl": ("n_igidl", -1), "p_junction": ("p_ibs", -1),
+             "p_gidl": ("p_igisl", 1), "core": ("core_meter", -1), "gate": ("gate_meter", -1),
+             "net": ("source", 1)}
+    currents = {}
+    for part, (name, sign) in signs.items():
+        value, earlier = (sign * mean(name, window) for window in (LEAK_WINDOW, LEAK_EARLIER))
+        if abs(value - earlier) > 0.01 * abs(value) + 1e-17:
+            raise ValueError(f"{path}: {part} moves from {earlier:.4g} to {value:.4g} A, not settled")
+        currents[part] = value
+
+    # The core's ammeter must account for S2's devices, and HOLD's source for both branches
+    devices = currents["n_junction"] + currents["n_gidl"] + currents["p_junction"] + currents["p_gidl"]
+    scale = abs(currents["n_junction"]) + abs(currents["p_junction"]) + abs(currents["p_gidl"])
+    if abs(currents["core"] - devices) > 0.01 * scale + 2e-17:
+        raise ValueError(f"{path}: S2's junctions and GIDL give {devices:.4g} A, the core's ammeter "
+                         f"{currents['core']:.4g} A")
+    branches = currents["core"] + currents["gate"]
+    if abs(currents["net"] - branches) > 0.01 * scale + 2e-17:
+        raise ValueError(f"{path}: HOLD's branches give {branches:.4g} A, its source {currents['net']:.4g} A")
+    return currents
+
 
 def leak(folder):
-    # Fitted from 15 us after S2 opens at 15 us, once the buffer has recovered from the
-    # bandgap's switch-off
-    droops = {}
-    for run in ("gmin15", "gmin16", "27c"):
-        time, vref = read_signal(folder / f"leak_{run}.dat", "v(vref)")
-        droops[run] = abs(figures.droop(time, vref, 30e-6, 89e-6)) * 1e3
-    report("leak_droop_mv", droops["gmin15"])
-    report("leak_droop_gmin16_mv", droops["gmin16"])
-    report("gmin_change_pct", abs(droops["gmin16"] - droops["gmin15"]) / droops["gmin15"] * 100)
-    report("leak_droop_27c_mv", droops["27c"])
-    report("leak_temp_change_pct", abs(droops["gmin15"] - droops["27c"]) / droops["27c"] * 100)
+    runs = {run: hold_currents(folder / f"leak_{run}.dat") for run in ("27c", "70c", "27c_gmin16", "70c_gmin16")}
+    for temperature in ("27c", "70c"):
+        for part in ("n_junction", "p_junction", "n_gidl", "p_gidl", "gate", "net"):
+            # adding zero prints a zero current as 0, not -0
+            report(f"{part}_{temperature}_fa", runs[temperature][part] * 1e15 + 0.0)
+
+    # The larger junction at 70 C is judged, by magnitude
+    larger = max(("n_junction", "p_junction"), key=lambda part: abs(runs["70c"][part]))
+    if runs["27c"][larger] == 0:
+        raise ValueError(f"{larger} carries no current at 27 C")
+    report("junction_rise_ratio", abs(runs["70c"][larger] / runs["27c"][larger]))
+    for temperature, name in (("70c", "gmin_change_pct"), ("27c", "gmin_change_27c_pct")):
+        coarse, fine = runs[temperature][larger], runs[f"{temperature}_gmin16"][larger]
+        report(name, abs(coarse - fine) / abs(coarse) * 100)
 
 
 def loop_gain(folder, name, driver, load, probe):

@@ -143,6 +143,17 @@ def settle_time(time, values, t_edge, band, final=None, relative=False, t_end=No
     return float(t_window[k] + fraction * (t_window[k + 1] - t_window[k]) - t_edge)
 
 
+def overshoot(time, values, t_edge, t_end=None):
+    """Peak after t_edge above the window's last value, as a fraction of that value."""
+    time, values = _check_record(time, values)
+    end = time[-1] if t_end is None else t_end
+    _, v_window = _window(time, values, t_edge, end)
+    final = v_window[-1]
+    if not final > 0:
+        raise ValueError("final value is not positive")
+    return float(max(np.max(v_window) - final, 0.0) / final)
+
+
 def wake_time(time, vref, t_release, t_final, band=1e-3):
     """Time from PD release until vref enters and stays within band of its value at t_final."""
     time, vref = _check_record(time, vref)

@@ -27,6 +27,26 @@ module canvell_seq (
   localparam logic [7:0] RefreshTie        = 8'd1;
   localparam logic [7:0] RefreshBandgapOff = 8'd2;
 
+  function automatic logic bandgap_due(input logic [7:0] at, input logic past_wake);
+    if (past_wake) return at < RefreshBandgapOff || at >= BandgapOn;
+    return at < WakeBandgapOff || at >= BandgapOn;
+  endfunction
+
+  // Outputs at a cycle: bg_en, phi_out, phi_in, phi_tie, ready
+  function automatic logic [4:0] schedule(input logic [7:0] at, input logic past_wake);
+    logic outer, inner, tie;
+    if (past_wake) begin
+      outer = at >= SampleStart;
+      inner = at >= SampleStart && at < SampleEnd;
+      tie   = at >= RefreshTie && at < TieOff;
+    end else begin
+      outer = at < WakeReady || at >= SampleStart;
+      inner = at < WakeSampleEnd || (at >= SampleStart && at < SampleEnd);
+      tie   = at >= WakeTie && at < TieOff;
+    end
+    return {bandgap_due(at, past_wake), outer, inner, tie, past_wake || at >= WakeReady};
+  endfunction
+
   // STATE
   // Wake cycle 0 starts at the third rising edge after PD falls: two edges for the
   // synchroniser and one to load the output flops.
@@ -39,14 +59,21 @@ module canvell_seq (
   logic       running_next;
   logic       steady_next;
   logic [7:0] cycle_next;
+  logic       lost;      // an enable flop is low that the state holds high
 
   assign released = pd_sync[1];
 
+  // A runt on PD can clear the output flops and leave the state running. Reloaded on
+  // the next edge they would raise READY with VREF still pulled down, so a lost enable
+  // drops every output for one cycle and wake cycle 0 follows at the next edge. A low
+  // bg_en counts only where the schedule holds it high.
+  assign lost = running && (!bias_en || !buf_en || (bandgap_due(cycle, steady) && !bg_en));
+
   always_comb begin
-    running_next = released;
+    running_next = released && !lost;
     steady_next  = 1'b0;
     cycle_next   = 8'd0;
-    if (released && running) begin
+    if (released && running && !lost) begin
       cycle_next  = cycle + 8'd1;
       steady_next = steady || (cycle == 8'd255);
     end
@@ -68,23 +95,10 @@ module canvell_seq (
 
   // OUTPUT DECODE
   // Each output is a flop loaded with the decode of the next state, so no output
-  // sees the counter's transitions and a cleared flop reloads on the next edge.
+  // sees the counter's transitions.
   logic bg_on, out_on, in_on, tie_on, ready_on;
 
-  always_comb begin
-    if (steady_next) begin
-      bg_on  = cycle_next < RefreshBandgapOff || cycle_next >= BandgapOn;
-      out_on = cycle_next >= SampleStart;
-      in_on  = cycle_next >= SampleStart && cycle_next < SampleEnd;
-      tie_on = cycle_next >= RefreshTie && cycle_next < TieOff;
-    end else begin
-      bg_on  = cycle_next < WakeBandgapOff || cycle_next >= BandgapOn;
-      out_on = cycle_next < WakeReady || cycle_next >= SampleStart;
-      in_on  = cycle_next < WakeSampleEnd || (cycle_next >= SampleStart && cycle_next < SampleEnd);
-      tie_on = cycle_next >= WakeTie && cycle_next < TieOff;
-    end
-    ready_on = steady_next || cycle_next >= WakeReady;
-  end
+  assign {bg_on, out_on, in_on, tie_on, ready_on} = schedule(cycle_next, steady_next);
 
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin

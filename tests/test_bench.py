@@ -112,18 +112,24 @@ def test_line_is_the_magnitude_in_both_orders(run_folder, capsys, low, high):
 
 
 # STARTUP
-def startup_record(slow_name, folder):
+def startup_record(slow_name, folder, restart_peak=0.0, zero_start=45e-6):
     time = np.arange(0, 901) * 0.1e-6
     bias_en = window(time, 1e-6, 90e-6)
-    bg_en = window(time, 1e-6, 25e-6) + window(time, 60e-6, 90e-6)
+    bg_en = window(time, 1e-6, 28e-6) + window(time, 60e-6, 90e-6)
+    phi_in = window(time, 1e-6, 25e-6)
     fast = np.where(time < 1.5e-6, 0.0, 100e-9)
     slow = np.where(time < 4e-6, 0.0, 100e-9)
     vbg = np.where(time < 5e-6, 0.0, 0.6)
-    vbg = np.where((time > 25e-6) & (time < 62e-6), 0.0, vbg)
+    vbg = np.where((time > 28e-6) & (time < 62e-6), 0.0, vbg)
+    vbg = np.where((time >= 62e-6) & (time < 63e-6), 0.6 * (1 + restart_peak), vbg)
     currents = {"i(vbuf_meter)": fast, "i(vamp_meter)": fast}
     currents[slow_name] = slow
     write_record(folder / "startup.dat", time, {**currents, "v(vbg)": vbg, "v(bias_en)": bias_en,
-                                                "v(bg_en)": bg_en})
+                                                "v(bg_en)": bg_en, "v(phi_in)": phi_in})
+    zero_time = np.arange(0, 701) * 0.1e-6
+    clamp = np.where(zero_time < 40e-6, HIGH, 0.0)
+    zero_vbg = np.where(zero_time < zero_start, 0.0, 0.6)
+    write_record(folder / "startup_zero.dat", zero_time, {"v(vbg)": zero_vbg, "v(clamp)": clamp})
 
 
 @pytest.mark.parametrize("slow_name", ["i(vbuf_meter)", "i(vamp_meter)"])
@@ -135,6 +141,28 @@ def test_startup_takes_the_slower_output_and_start(run_folder, capsys, slow_name
     assert printed["bgr_cold_start_us"] == pytest.approx(4.0, abs=0.2)
     assert printed["bgr_restart_us"] == pytest.approx(2.0, abs=0.2)
     assert printed["bgr_start_us"] == pytest.approx(4.0, abs=0.2)
+    assert printed["bgr_zero_release_us"] == pytest.approx(5.0, abs=0.2)
+
+
+def test_startup_restart_overshoot(run_folder, capsys):
+    startup_record("i(vbuf_meter)", run_folder, restart_peak=0.15)
+    bench.startup(run_folder)
+    printed = figures_printed(capsys)
+    assert printed["bgr_restart_peak_pct"] == pytest.approx(15.0, rel=1e-6)
+    assert printed["bgr_cold_peak_pct"] == 0
+
+
+def test_startup_zero_state_that_never_clears_reads_the_rest_of_the_record(run_folder, capsys):
+    startup_record("i(vbuf_meter)", run_folder, zero_start=1.0)
+    bench.startup(run_folder)
+    assert figures_printed(capsys)["bgr_zero_release_us"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_startup_without_the_zero_record_fails(run_folder):
+    startup_record("i(vbuf_meter)", run_folder)
+    (run_folder / "startup_zero.dat").unlink()
+    with pytest.raises(ValueError, match="no such record"):
+        bench.startup(run_folder)
 
 
 # STABILITY

@@ -189,6 +189,19 @@ def test_settle_outside_band_at_the_end_fails():
         figures.settle_time(time, time * 1e5, 0.0, 1e-3, final=0.0)
 
 
+def test_overshoot_of_a_known_peak():
+    time = np.linspace(0, 10e-6, 1001)
+    values = np.where(time < 2e-6, 0.0, 0.6) + np.where((time > 3e-6) & (time < 4e-6), 0.06, 0.0)
+    assert figures.overshoot(time, values, 1e-6) == pytest.approx(0.1, rel=1e-9)
+    assert figures.overshoot(time, values, 5e-6) == 0
+
+
+def test_overshoot_of_a_dead_output_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(ValueError, match="not positive"):
+        figures.overshoot(time, np.zeros_like(time), 1e-6)
+
+
 def test_wake_enters_band_of_the_value_held_after_refresh():
     time, vref = read_signal(HOLD, "v(vref)")
     final = LIVE_LEVEL + PEDESTAL + HOLD_SLOPE * (284e-6 - 261e-6)

@@ -172,12 +172,3 @@ C {lab_pin.sym} 2620 0 0 1 {name=l96 lab=VSS}
 T {minimum; only has to hold
 mid at vref within the
 buffer's offset} 2560 50 0 0 0.15 0.15 {}
-T {WIRE LOADS} -40 200 0 0 0.4 0.4 {}
-C {capa.sym} 0 300 0 0 {name=C1 m=1 value=3f}
-C {lab_pin.sym} 0 270 0 1 {name=l97 lab=mid}
-C {lab_pin.sym} 0 330 0 1 {name=l98 lab=VSS}
-T {estimated wire load} 20 350 0 0 0.15 0.15 {}
-C {capa.sym} 200 300 0 0 {name=C2 m=1 value=3f}
-C {lab_pin.sym} 200 270 0 1 {name=l99 lab=hold}
-C {lab_pin.sym} 200 330 0 1 {name=l100 lab=VSS}
-T {estimated wire load} 220 350 0 0 0.15 0.15 {}

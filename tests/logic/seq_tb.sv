@@ -65,8 +65,9 @@ module seq_tb;
 
   always @(posedge clk) old_edges <= old_edges + 1;
 
-  // PD pulse window
+  // PD pulse or output clear window
   bit window = 1'b0;
+  bit clearing = 1'b0;
   bit match_old, match_new;
   int pulse_runs = 0;
   int restarts = 0;
@@ -78,7 +79,7 @@ module seq_tb;
   bit pd_seen = 1'b1;
   int history = 0;
 
-  always @(posedge pd) begin
+  always @(posedge pd or posedge clearing) begin
     pd_seen = 1'b1;
   end
 
@@ -164,8 +165,57 @@ module seq_tb;
                      width, at_cycle, offset));
   endtask
 
+  // OUTPUT FLOPS CLEARED ALONE
+  // A runt on PD that clears the output flops and not the state. A released flop keeps
+  // the forced 0 until it is next loaded. The sequencer must drop every output at the
+  // first edge after the clear begins and reach wake cycle 0 at the second.
+  int clear_runs = 0;
+
+  task automatic clear_run(input int at_cycle, input realtime offset, input realtime width);
+    int guard;
+    wake_from_reset();
+    guard = 0;
+    do begin
+      @(posedge clk);
+      #1 guard++;
+    end while (wake_edges - SyncEdges != at_cycle && guard < 2 * FrameCycles);
+
+    #(offset - 1.0);
+    match_new = 1'b1;
+    window = 1'b1;
+    clearing = 1'b1;
+    wake_edges = SyncEdges - 2;
+    force dut.bias_en = 1'b0;
+    force dut.buf_en  = 1'b0;
+    force dut.bg_en   = 1'b0;
+    force dut.phi_out = 1'b0;
+    force dut.phi_in  = 1'b0;
+    force dut.phi_tie = 1'b0;
+    force dut.ready   = 1'b0;
+    #(width);
+    release dut.bias_en;
+    release dut.buf_en;
+    release dut.bg_en;
+    release dut.phi_out;
+    release dut.phi_in;
+    release dut.phi_tie;
+    release dut.ready;
+    clearing = 1'b0;
+    repeat (PulseSettle) @(posedge clk);
+    @(negedge clk);
+
+    window = 1'b0;
+    clear_runs++;
+    if (!match_new)
+      fail($sformatf("output flops cleared for %0.1f ns at wake cycle %0d, %0.1f ns after the edge: not a whole wake-up",
+                     width, at_cycle, offset));
+  endtask
+
   realtime widths[3] = '{1.0, Period / 2, 1.5 * Period};
   realtime offsets[2] = '{100.0, 700.0};
+  // 350 ns from 800 ns holds the clear across the next rising edge
+  realtime clear_widths[2] = '{1.0, 350.0};
+  realtime clear_offsets[2] = '{100.0, 800.0};
 
   initial begin
     // wake and three frames after a release just after an edge
@@ -179,7 +229,14 @@ module seq_tb;
         for (int at_cycle = -2; at_cycle < 20 + FrameCycles; at_cycle++)
           pulse_run(at_cycle, offsets[o], widths[w]);
 
+    // output flops cleared through a whole frame and its refresh
+    foreach (clear_widths[w])
+      foreach (clear_offsets[o])
+        for (int at_cycle = 0; at_cycle < 20 + FrameCycles; at_cycle++)
+          clear_run(at_cycle, clear_offsets[o], clear_widths[w]);
+
     $display("%0d PD pulses, %0d ended in a whole wake-up", pulse_runs, restarts);
+    $display("%0d clears of the output flops alone", clear_runs);
     $display("failures = %0d", failures);
     if (failures > 0) $fatal(1, "sequencer bench failed");
     $finish;

@@ -1,0 +1,87 @@
+# Every script works in um
+proc layout_begin {cell} {
+    drc off
+    units microns
+    load $cell -silent
+    box 0 0 0 0
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Place a kit device with its own origin at (x, y). The generator places a new
+# device by its bounding box, so the instance is put down again by its origin.
+# Orientation h mirrors it left to right.
+proc place_device {name device x y {orient 0} args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    move_device $name $x $y $orient
+}
+
+proc move_device {name x y {orient 0}} {
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    box $x $y $x $y
+    getcell $def $orient child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
+# Bounding box of one layer inside part of a placed device, in the parent's
+# coordinates. The part is given relative to the device's origin, before mirroring.
+proc device_box {name x y orient layers part} {
+    set parent [cellname list self]
+    load [instance list celldef $name]
+    box {*}$part
+    select clear
+    select area $layers
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load $parent
+    if {$orient eq "h"} {
+        return [list [expr {$x - $x2}] [expr {$y + $y1}] [expr {$x - $x1}] [expr {$y + $y2}]]
+    }
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+# VIAS
+# Each via is drawn at its minimum size, with its metals stretched along y or x
+proc via1 {x y {along y}} {
+    lassign [expr {$along eq "y" ? {0.13 0.16} : {0.16 0.13}}] half_x half_y
+    rect metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    rect metal2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.185}] [expr {$x + 0.165}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via12 {x y {along y}} {
+    via1 $x $y $along
+    via2 $x $y
+}
+
+# A port: metal with its label, numbered in the schematic's port order
+proc pin {name index layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# Write the cell with its device cells as .mag, and the whole of it as GDS
+proc layout_end {cell folder} {
+    select top cell
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    writeall force
+    gds write $cell.gds
+    cd $here
+    quit -noprompt
+}
