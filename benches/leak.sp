@@ -11,7 +11,7 @@ canvell leak: current into HOLD by device, with HOLD held at 0.6 V in the hold s
 * are read inside xswitch, so this bench stays on the leaf schematics.
 .subckt leak_macro VDDA VSS bias_en buf_en bg_en phi_out phi_in phi_tie vref hold
 xbias VDDA VSS bias_en ibias_buf ibias_amp bias_gen
-xcore VDDA VSS bias_en bg_en ibias_amp phi_out phi_in phi_tie vbg mid hold_core vref gate a b canvell_core_leaves
+xcore VDDA VSS bg_en ibias_amp phi_out phi_in phi_tie vbg mid hold_core vref gate a b canvell_core_leaves
 xbuf VDDA VSS buf_en ibias_buf hold_gate vref vref vbuf
 vcore_meter hold hold_core 0
 vgate_meter hold hold_gate 0

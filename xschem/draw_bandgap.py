@@ -175,11 +175,11 @@ def opamp():
 def startup():
     sheet = Sheet("bgr_startup", [("iopin", "VDDA"), ("iopin", "VSS"), ("ipin", "bg_en"), ("iopin", "a")], None)
     sheet.group("VBE SENSE", "Starved inverter on node a. Two 20 um PMOS in series keep its current to tens of nA, "
-                "and the 0.42/4 NMOS puts the trip point where the op-amp's input pair has left its dead zone "
+                "and the 0.42/6 NMOS puts the trip point where the op-amp's input pair has left its dead zone "
                 "at ss and 0 C")
     sheet.mos("pfet_01v8", "MP1", "load", "a", "VDDA", "VDDA", 0.6, 20)
     sheet.mos("pfet_01v8", "MP2", "kick", "a", "load", "VDDA", 0.6, 20)
-    sheet.mos("nfet_01v8", "MN1", "kick", "a", "VSS", "VSS", 0.42, 4)
+    sheet.mos("nfet_01v8", "MN1", "kick", "a", "VSS", "VSS", 0.42, 6)
     sheet.group("KICK DELAY", "kick is held low while bg_en is low and then rises through the starved PMOS into "
                 "about 0.9 pF of gate. At a refresh node a is up long before kick, so the start-up stays quiet, and "
                 "only a core that stays off is kicked")
@@ -189,7 +189,7 @@ def startup():
                 "then sees a above b and drives the mirror gate down itself")
     sheet.mos("pfet_01v8", "MP3", "kick_n", "kick", "VDDA", "VDDA", 0.42, 0.25)
     sheet.mos("nfet_01v8", "MN9", "kick_n", "kick", "VSS", "VSS", 0.42, 0.15)
-    sheet.mos("pfet_01v8", "MP4", "inject", "kick_n", "VDDA", "VDDA", 0.42, 4)
+    sheet.mos("pfet_01v8", "MP4", "inject", "kick_n", "VDDA", "VDDA", 0.42, 1)
     sheet.mos("pfet_01v8", "MP5", "a", "bg_en_n", "inject", "VDDA", 0.42, 0.25)
     sheet.group("ENABLE", "Complement of bg_en on VDDA; L = 0.25 on the PMOS keeps its leakage low")
     sheet.mos("pfet_01v8", "MP7", "bg_en_n", "bg_en", "VDDA", "VDDA", 0.42, 0.25)
