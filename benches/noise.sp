@@ -54,9 +54,9 @@ ilone 0 lone dc 0 ac 1
 set num_threads=1
 
 * The kit's res_xhigh_po can hold node b at hundreds of volts in a plain operating-point
-* search. Going straight to gmin stepping, from 1e-13 S, lands on the working state at
-* every corner, and the bench still fails unless VBG is between 0.5 and 0.7 V.
-option noopiter gmin=1e-13
+* search. Going straight to gmin stepping lands on the working state at every corner,
+* and the bench still fails unless VBG is between 0.5 and 0.7 V.
+option noopiter
 op
 let noise_vbg = v(xdut.vbg)
 echo "noise_vbg_v = $&noise_vbg"

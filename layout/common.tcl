@@ -74,13 +74,26 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-# Write the cell with its device cells as .mag, and the whole of it as GDS
+# Write the cell with its device cells as .mag, and the whole of it as GDS.
+# A kit cell read from under PDK_ROOT (the pnp) is made read-only and left out,
+# because writeall force would otherwise write it back into the kit.
 proc layout_end {cell folder} {
+    set kit [file normalize $::env(PDK_ROOT)]
+    set own {}
+    foreach name [cellname list allcells] {
+        if {$name eq "(UNNAMED)"} continue
+        set path [cellname list filepath $name]
+        if {$path ne "default" && [string match $kit/* [file normalize $path]]} {
+            cellname writeable $name false
+        } else {
+            lappend own $name
+        }
+    }
     select top cell
     file mkdir $folder
     set here [pwd]
     cd $folder
-    writeall force
+    writeall force {*}$own
     gds write $cell.gds
     cd $here
     quit -noprompt

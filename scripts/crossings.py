@@ -106,31 +106,40 @@ def read_summary(output, bench, corner):
 
 
 def judge(rows, bench, corner, figures):
-    """Table lines for one bench's figures: (run label, figure, value, row, limit, status)."""
+    """Table lines for one bench's figures: (run label, figure, value, row, limit, status).
+
+    A row with 'at' is judged in its own run. Any other row is judged in the corner's own run
+    and in every extra run (of another row's 'at') that printed its figure.
+    """
     lines, misses = [], 0
     judged = set()
     for row in rows:
         row_bench, _, name = row["figure"].partition(".")
         if row_bench != bench or "samples" in row:
             continue
-        label = condition_of(row)
-        # a corner that already sits where the row asks has no separate run
-        if label not in figures and all(corner.get(key) == value for key, value in row.get("at", {}).items()):
-            label = ""
-        value = figures.get(label, {}).get(name)
-        judged.add((label, name))
-        within = value is not None and row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
-        if value is None:
-            status = "not measured"
-        elif row.get("stretch"):
-            status = "stretch, " + ("met" if within else "missed")
-        elif "corners" in row:
-            status = f"held at {', '.join(row['corners'])} only, " + ("within" if within else "outside")
+        if "at" in row:
+            label = condition_of(row)
+            # a corner that already sits where the row asks has no separate run
+            if label not in figures and all(corner.get(key) == value for key, value in row["at"].items()):
+                label = ""
+            labels = [label]
         else:
-            status = "met" if within else "**missed**"
-        if status in ("not measured", "**missed**"):
-            misses += 1
-        lines.append((label, name, value, row["name"], limit_text(row), status))
+            labels = [""] + [label for label in sorted(figures) if label and name in figures[label]]
+        for label in labels:
+            value = figures.get(label, {}).get(name)
+            judged.add((label, name))
+            within = value is not None and row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+            if value is None:
+                status = "not measured"
+            elif row.get("stretch"):
+                status = "stretch, " + ("met" if within else "missed")
+            elif "corners" in row:
+                status = f"held at {', '.join(row['corners'])} only, " + ("within" if within else "outside")
+            else:
+                status = "met" if within else "**missed**"
+            if status in ("not measured", "**missed**"):
+                misses += 1
+            lines.append((label, name, value, row["name"], limit_text(row), status))
     for label in sorted(figures):
         for name, value in figures[label].items():
             if (label, name) not in judged:
@@ -157,8 +166,9 @@ def write_report(path, config, design, corners, results):
         "",
         "Each block's shortest bench runs once at each crossing that the operating ranges allow, "
         "outside CI, before the corners are closed. Rows without a corner list are judged here as at "
-        "the signed-off corners. Rows held at named corners only, and stretch rows, are shown against "
-        "their limits and gate nothing here. A bench that fails to run counts as a miss of its rows.",
+        "the signed-off corners, in every run that prints their figure (a row with its own temperature "
+        "only in that run). Rows held at named corners only, and stretch rows, are shown against their "
+        "limits and gate nothing here. A bench that fails to run counts as a miss of its rows.",
         "",
         "| crossing | conditions | benches | figures that missed | runs that failed |",
         "|---|---|---|---|---|",

@@ -9,7 +9,7 @@ crossings = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(crossings)
 
 OUTPUT = """macro fs: vref_v=0.6002, pedestal_mv=0.038377, iavg_ua=2.8248
-macro fs temp=70: vref_v=0.59992, droop_mv=6.9063e-05
+macro fs temp=70: vref_v=0.59992, droop_mv=6.9063e-05, refresh_glitch_mv=46.5
 row vref, met on the schematic: 0.6002 V (0.582 to 0.618) at fs
 Not a sign-off.
 """
@@ -41,14 +41,19 @@ def test_summary_line_that_is_an_error_is_a_failure():
 def test_rows_judged_against_their_limits():
     figures, _ = crossings.read_summary(OUTPUT, "macro", "fs")
     lines, misses = crossings.judge(ROWS, "macro", {"name": "fs", "temp": 27}, figures)
-    status = {row: state for _, _, _, row, _, state in lines if row}
+    status = {(label, row): state for label, _, _, row, _, state in lines if row}
+    status.update({row: state for label, _, _, row, _, state in lines if row and not label})
     assert status["vref"] == "met"
+    # VREF is judged in the 70 C run too, the droop only there
+    assert status[("temp=70", "vref")] == "met"
+    assert ("", "droop_mv") not in status
     assert status["vref_typ"] == "held at tt only, within"
     assert status["pedestal_mv"] == "**missed**"
-    assert status["droop_mv"] == "met"
-    assert status["refresh_glitch_mv"] == "not measured"
+    assert status[("temp=70", "droop_mv")] == "met"
+    assert status[("temp=70", "refresh_glitch_mv")] == "**missed**"
     assert "bgr_pm_deg" not in status
-    assert misses == 2
+    assert status["refresh_glitch_mv"] == "not measured"
+    assert misses == 3
     # a figure with no row is still listed
     assert any(name == "iavg_ua" and not row for _, name, _, row, _, _ in lines)
 

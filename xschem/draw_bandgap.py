@@ -132,17 +132,19 @@ SECOND_UNITS = 4                          # mirror units in the second stage
 def opamp():
     sheet = Sheet("bgr_opamp", [("iopin", "VDDA"), ("iopin", "VSS"), ("ipin", "bg_en"), ("ipin", "ibias"),
                                 ("ipin", "inp"), ("ipin", "inn"), ("opin", "out")], None)
-    sheet.group("FIRST STAGE", f"Input pair of {PAIR_UNITS} units a side at VBE, in weak inversion. Its noise "
-                "and offset reach VBG about six times, so it has 2 uA and a large area. The mirror is "
+    sheet.group("FIRST STAGE", f"Input pair of {PAIR_UNITS} low-threshold units a side at VBE, in weak inversion. "
+                "A regular-threshold pair starves its tail near 0.5 V at ss and 0 C, where the core can rest "
+                "with a equal to b for several us. Its noise and offset reach VBG about ten times, so it has 2 uA "
+                "and a large area. The mirror is "
                 f"{MIRROR_UNITS} units a side, short enough that its pole stays above the loop's crossover")
     for i in range(MIRROR_UNITS):
         sheet.mos("pfet_01v8", f"MP1_{i + 1}", "mirror", "mirror", "VDDA", "VDDA", MIRROR_W, MIRROR_L)
     for i in range(MIRROR_UNITS):
         sheet.mos("pfet_01v8", f"MP2_{i + 1}", "first", "mirror", "VDDA", "VDDA", MIRROR_W, MIRROR_L)
     for i in range(PAIR_UNITS):
-        sheet.mos("nfet_01v8", f"MN1_{i + 1}", "mirror", "inn", "tail", "VSS", PAIR_W, PAIR_L)
+        sheet.mos("nfet_01v8_lvt", f"MN1_{i + 1}", "mirror", "inn", "tail", "VSS", PAIR_W, PAIR_L)
     for i in range(PAIR_UNITS):
-        sheet.mos("nfet_01v8", f"MN2_{i + 1}", "first", "inp", "tail", "VSS", PAIR_W, PAIR_L)
+        sheet.mos("nfet_01v8_lvt", f"MN2_{i + 1}", "first", "inp", "tail", "VSS", PAIR_W, PAIR_L)
     sheet.group("BIAS", f"MN3 is the diode for the 100 nA from the bias generator and stays on while the "
                 f"amplifier is off. The tail ({TAIL_UNITS} units) and the sink ({SINK_UNITS} units) keep their "
                 "gates on it and are switched in their drains, so both currents are there the instant bg_en rises "
@@ -175,11 +177,10 @@ def opamp():
 def startup():
     sheet = Sheet("bgr_startup", [("iopin", "VDDA"), ("iopin", "VSS"), ("ipin", "bg_en"), ("iopin", "a")], None)
     sheet.group("VBE SENSE", "Starved inverter on node a. Two 20 um PMOS in series keep its current to tens of nA, "
-                "and the 0.42/6 NMOS puts the trip point where the op-amp's input pair has left its dead zone "
-                "at ss and 0 C")
+                "and the 0.42/4 NMOS puts the trip point below VBE at fs and 70 C")
     sheet.mos("pfet_01v8", "MP1", "load", "a", "VDDA", "VDDA", 0.6, 20)
     sheet.mos("pfet_01v8", "MP2", "kick", "a", "load", "VDDA", 0.6, 20)
-    sheet.mos("nfet_01v8", "MN1", "kick", "a", "VSS", "VSS", 0.42, 6)
+    sheet.mos("nfet_01v8", "MN1", "kick", "a", "VSS", "VSS", 0.42, 4)
     sheet.group("KICK DELAY", "kick is held low while bg_en is low and then rises through the starved PMOS into "
                 "about 0.9 pF of gate. At a refresh node a is up long before kick, so the start-up stays quiet, and "
                 "only a core that stays off is kicked")
