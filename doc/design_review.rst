@@ -62,8 +62,9 @@ First review
        leakage, so the simulated droop was the simulator's.
      - medium
      - Droop and leakage runs set gmin to 1e-15 S, and every MOSFET has junction areas.
-     - ``leak`` bench with the project's rows ``leak_gmin_pct`` (the droop moves 5.2%
-       between gmin 1e-15 and 1e-16 at ff) and ``leak_temp_pct`` (28% between 27 and
+     - ``leak`` bench, which reads the current into HOLD by device with HOLD held at 0.6 V,
+       with the project's rows ``leak_gmin_pct`` (0.75% between gmin 1e-15 and 1e-16 at
+       ff) and ``leak_junction_rise`` (the larger junction rises 57.6 times from 27 to
        70 C); ``macro.droop_mv`` runs at gmin 1e-15.
    * - DR6
      - After a slow supply ramp with PD low, READY rose with VREF 42 mV off.
@@ -133,3 +134,138 @@ Second review
        just before, corrected for the fitted droop.
      - ``macro.pedestal_mv`` through ``measure.figures.pedestal``, tested in
        ``tests/test_measure.py``.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer reads a block at review, with its records replotted from a whole
+sign-off run. Every figure below is from the schematic unless it says extracted, and names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At every refresh VBG rang to 1.1 to 1.5 V three or four times within 2 us, because the
+       op-amp's bias line took 2 us to recharge while the start-up circuit and the core formed a
+       relaxation oscillator.
+     - high
+     - The op-amp's tail and sink keep their gates on the bias diode and are switched in their
+       drains, so both currents are there at once. The start-up's kick is held low while off and
+       rises through its starved PMOS into 0.9 pF, so it stays quiet at a refresh. The gate pull
+       of the first cut is gone.
+     - ``startup`` bench, restart with S1 open and S3 closed, project row
+       ``bgr_restart_peak_pct`` (at most 10%): 0% at tt and ss, 3.0% at ff. Over the 30 fixed
+       mismatch seeds at tt (``signoff sim signoff/canvell.toml startup --samples 30``), 27
+       samples restart within 10% and three overshoot by 11%, 23% and 61%; this stands in
+       ``signoff/pending``.
+   * - C2
+     - VREF sigma of 16.3 mV over 30 seeds against the stretch figure of 8.33 mV.
+     - high
+     - Mirror legs of six W=2 L=8 units at about 0.25 V of overdrive, the op-amp's pair at twice
+       the area and current, its mirror at twice the area, vbuf's pair and mirror resized. The mc
+       bench prints VBG and VREF minus HOLD beside VREF.
+     - ``mc`` bench, stretch row ``vref_3sigma``. The attempts and their figures are in the
+       design notes; the row is still missed and stands in ``signoff/pending``.
+   * - C3
+     - The op-amp's tail, sink and second stage and the core's mirror legs used nf, which
+       ngspice bins apart from repeated units.
+     - medium
+     - Every ratio in the bandgap is made of repeated nf=1 units, typed out by
+       ``xschem/draw_bandgap.py``, and drawn as units.
+     - The leaf netlists (no nf above 1 in bgr_core, bgr_opamp and bgr_startup) and LVS of the
+       drawn units in ``signoff/canvell_core.toml``.
+   * - C4
+     - A zero state held from outside took 65 us to clear at ss.
+     - medium
+     - The start-up senses node a and injects a few uA into it until the op-amp's pair conducts.
+       The pair is low-threshold, so it has no dead zone near 0.5 V at ss and 0 C.
+     - ``startup`` bench, second run: a and b at VSS, the mirror gate at VDDA and the op-amp's
+       first stage low, released at 40 us; project row ``bgr_zero_release_us`` (at most
+       10 us): 5.7, 7.4 and 4.2 us at tt, ss and ff. Over the 30 seeds at tt every sample clears
+       within 9.0 us. The planted start-up fault is caught there.
+   * - C5
+     - The sampled noise estimate was 0.52 to 0.70 mV rms, four times the plan.
+     - medium
+     - The op-amp's current doubled and its pair's area doubled; the project row is 0.24 mV at
+       every corner, with 0.15 mV as the stretch row.
+     - ``noise`` bench, rows ``sampled_noise`` and ``sampled_noise_uv``: 363, 320 and 414 uV at
+       tt, ss and ff. The row is missed; the three attempts are in the design notes and the row
+       stands in ``signoff/pending`` with its best figure.
+   * - C6
+     - A runt on PD that cleared the output flops and not the state let READY rise with VREF at
+       53 mV.
+     - medium
+     - A running sequencer that finds an enable flop low drops every output for a cycle and
+       restarts a whole wake-up.
+     - ``tests/logic/seq_tb.sv`` forces the seven output flops clear at every wake cycle from 0
+       to 275, for 1 ns and 350 ns at two phases, and accepts only a whole wake-up (1104 clears,
+       0 failures).
+   * - C7
+     - With VDDD 0.36 V below VDDA the enable PMOS devices on VDDA leaked about 4 nA each and the
+       bias currents fell by 8 to 11%.
+     - low
+     - The pin table states how far VDDD may sit below VDDA, from the split-supply crossings.
+     - ``make crossings``, corners ``tt_vddd_low`` and ``tt_vddd_high`` (``doc/crossings.md``).
+   * - C8
+     - The droop fell or changed sign from 27 to 70 C, a near cancellation of S2's two
+       junctions.
+     - low
+     - The leak bench holds HOLD at 0.6 V and reads the current into it by device at 27 and 70 C.
+     - ``leak`` bench, row ``leak_junction_rise``: the n+ junction rises from 1.25 to 71.7 fA
+       (57.6 times) at every corner, the p+ junction from 1.8 to 67 fA. The GIDL of S2's PMOS
+       (0.4 to 18 fA, flat in temperature) is the source of the 27 C droop.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Two independent samples of 0.52 to 0.70 mV rms break the 1 mV wake-up band on a real
+       part, and a model with its noise step on would fail the logic bench on most seeds.
+     - high
+     - The project's noise row is 0.24 mV rms at every corner. The model's part (its noise step
+       at zero in the agreement and logic benches, a seeded count of wake-ups) comes with the
+       model.
+     - ``noise`` bench, row ``sampled_noise`` (missed, in ``signoff/pending``). The model's part
+       is not built yet.
+   * - P2
+     - A compensation fault in the op-amp's schematic alone is not seen once the macro's benches
+       simulate the extracted core.
+     - high
+     - The fault comes with the model and patches the layout script with the schematic.
+     - Not built yet; it comes with the model.
+   * - P3
+     - Larger matched devices load the op-amp's output and cost phase margin and start-up time.
+     - medium
+     - The legs gain area at about 0.25 V of overdrive, and the loop was rechecked with them.
+     - ``stab`` and ``startup`` benches: ``bgr_pm_deg`` 57.9, 61.2 and 51.5 deg and
+       ``bgr_start_us`` 4.5, 6.6 and 3.1 us at tt, ss and ff. The gate sits at 0.35 V at ss.
+   * - P4
+     - A swap of two pnp units' straps keeps the device counts and passes LVS.
+     - medium
+     - The planted layout slip changes connectivity instead: a ring dummy's emitter strapped to
+       the 8x net (9 units against 8).
+     - ``[[fault]]`` of ``signoff/canvell_core.toml`` with ``tests/faults/pnp_dummy_strap.patch``,
+       caught by LVS. The placement itself is shown by the layout script and
+       ``doc/canvell_core.png``.
+   * - P5
+     - Nothing showed that the rows judged extracted ran on the extraction.
+     - medium
+     - ``canvell_core`` has its layout key in ``signoff/canvell.toml``; the stab, noise, mc and
+       startup benches stay on the leaf schematics through ``canvell_core_leaves``.
+     - Each run's ``cells.spice`` names the extracted core. The datasheet's check of it comes
+       with the datasheet.

@@ -3,6 +3,7 @@ layout_begin bgr_opamp
 
 # UNIT SIZES AND COUNTS
 set pair {w 8 l 4}                      ;# MN1_*, MN2_*
+set pair_device sky130_fd_pr__nfet_01v8_lvt
 set pair_units 4                        ;# a side
 set pair_rows 2
 set mirror {w 2 l 4}                    ;# MP1_*, MP2_* and MP3_*
@@ -65,12 +66,14 @@ proc ring_tap {x y} {
 set units [dict create]
 set dummy 0
 
-proc block {kind size x0 y0 rows} {
+proc block {kind size x0 y0 rows {device ""}} {
     global units dummy placed_rows
     set placed_rows {}
     set w [dict get $size w]
     set l [dict get $size l]
-    set device [expr {$kind eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
+    if {$device eq ""} {
+        set device [expr {$kind eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
+    }
     set pitch_x [expr {2 * [ring_x $l]}]
     set pitch_y [expr {2 * [ring_y $kind $w]}]
     set centres {}
@@ -384,7 +387,7 @@ hwire metal2 $en_sd_y $drain(MP5) $channel_first
 set pair_w [dict get $pair w]
 set pair_l [dict get $pair l]
 set pair_rows_named [name_rows [centroid_rows $pair_units $pair_rows] MN1 MN2]
-set pair_centres [block n $pair $east_x $ring_bottom [lreverse $pair_rows_named]]
+set pair_centres [block n $pair $east_x $ring_bottom [lreverse $pair_rows_named] $pair_device]
 set pair_pitch_x [expr {2 * [ring_x $pair_l]}]
 set east_ring [expr {$east_x + [llength [lindex $pair_rows_named 0]] * $pair_pitch_x}]
 set pair_top [expr {$ring_bottom + $pair_rows * 2 * [ring_y n $pair_w]}]

@@ -12,7 +12,7 @@ set p_row {
     MP7 {w 0.42 l 0.25} VDDA bg_en_n bg_en
 }
 set n_row {
-    MN1 {w 0.42 l 6} VSS kick a
+    MN1 {w 0.42 l 4} VSS kick a
     MN9 {w 0.42 l 0.15} VSS kick_n kick
     MN7 {w 0.42 l 0.15} VSS kick bg_en_n
     MN10 {w 0.42 l 0.15} VSS bg_en_n bg_en

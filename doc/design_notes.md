@@ -1,10 +1,11 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix taken.
-Every figure is from a schematic simulation at the corner named. Figures of the macro come from
-the benches named, run by `signoff run signoff/canvell.toml` or `make miller-check`. Figures of
-a single block come from block-level test decks run while that block was designed, which are
-not kept in the project.
+Each entry is a failure met while building the macro, with its cause and the fix taken. Every
+figure is from a schematic simulation at the corner named, unless it says extracted. Figures of
+the macro come from the benches named, run by `signoff run signoff/canvell.toml`,
+`signoff sim signoff/canvell.toml BENCH --corner CORNER` or `make miller-check`. Figures of a
+single block come from block-level test decks run while that block was designed, which are not
+kept in the project. The entries on the second cut of the bandgap follow those of the first.
 
 ## Simulation setup
 
@@ -38,6 +39,11 @@ not kept in the project.
 - **PD high at power-up gave no edge** with a variable initialiser, so the flops stayed unknown.
   The benches drive PD with a nonblocking assignment at time 0.
 - **Icarus 13 exit codes.** `$finish(n)` always exits 0, so the benches use `$fatal`.
+- **Cleared output flops reloaded on the next edge.** A runt on PD that clears the output flops
+  and not the state left READY high while VREF, pulled down with vbuf, was far off. A running
+  sequencer that finds bias_en or buf_en low, or bg_en low where the schedule holds it high, now
+  drops every output for one cycle and restarts at wake cycle 0. The all-low cycle keeps S3 from
+  switching at the same edge as S1 and S2 when only some flops were cleared.
 
 ## Bias generator, buffer and switch
 
@@ -99,3 +105,96 @@ not kept in the project.
   hold capacitor) or more op-amp current.
 - **The mismatch sigma is 16.3 mV**, twice the stretch figure of 8.33 mV. The op-amp's offset
   reaches VREF multiplied by about 6, and nothing is trimmed.
+
+## Bandgap, second cut
+
+The bandgap leaves are typed out by `xschem/draw_bandgap.py` from its tables. The entries below
+come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at the corner named.
+
+- **The restart rang at every refresh.** The op-amp's current sources were switched at their
+  gates, so at bg_en the bias line recharged through a switch from the 100 nA diode for about
+  2 us. Meanwhile the start-up's kick, high from the start, pulled the mirror gate at up to 16 uA
+  and lifted node a through a follower, and the core and the start-up formed a relaxation
+  oscillator at the clock's half period (VBG 1.43, 0.99, 0.95, 0.91 V at tt). Fix: the tail and
+  the sink keep their gates on the bias diode and are switched in their drains, the gate pull is
+  removed, and kick is held low while off and rises through its starved PMOS into 0.9 pF of gate,
+  so node a is up before kick at a refresh. The restart's peak is 0% at tt and ss and 3.0% at ff.
+- **A held mirror gate was tried first and dropped.** Switching the mirror legs off in their
+  sources and keeping the gate's charge through the off time brought the core back at its working
+  point, but opening the source switch coupled the gate down by 0.75 V through the legs'
+  gate-source capacitance, below VSS, where the sink's n+ junctions leak the charge away.
+- **Forty bias units of L=8 made the cold start take 30 us.** The bias line's gate capacitance
+  (5.4 pF) charges from the 100 nA of bias_gen. The units are back at W=2 L=2, which costs the
+  noise that the longer units had saved (0.29 mV against 0.38 mV at tt).
+- **A long op-amp mirror cost the loop its phase margin.** At L=8 the mirror's pole fell to the
+  loop's crossover and the margin went from 54 to 24 deg at tt. The mirror is two W=2 L=4 units
+  a side.
+- **Halving the output stage current made the loop unstable** (4 and 14 deg at ff with one and
+  one and a half times the Miller capacitance). The sink and the second stage carry 2 uA.
+- **The core rested with a equal to b near 0.5 V at ss and 0 C.** A regular-threshold input pair
+  starves its tail there, and the start-up, whose trip point lies at the same level, settled at
+  it instead of pushing through. After a slow supply ramp this held the bandgap for 7 us and the
+  wake sample closed 0.9 mV low (`ramp_wake_us` 19.5 us at ss). Fix: the input pair is
+  nfet_01v8_lvt (14.7 us at ss).
+- **A start-up that never let go at fs and 70 C.** With the sense device at 0.42/6 the trip point
+  rose above VBE at fs and 70 C, the injector kept lifting node a and VBG drifted to 0.658 V in
+  every on-window. Only the droop was judged in the macro's 70 C run, so the crossing runs found
+  it. Fix: the sense device is 0.42/4 (VREF 0.6005 V at fs and 70 C), and the project row
+  `vref_hot` judges the held VREF of the 70 C run.
+- **The held zero state was not a zero state.** With a and b held at VSS and the gate at VDDA the
+  op-amp's first stage floated high, so on release its sink pulled the gate down by itself and
+  the start-up circuit was never needed; a start-up fault could not be caught. The bench now
+  also holds the first stage low, so that the op-amp holds the mirror off as in the true zero
+  state, and only the start-up can clear it.
+- **False operating points.** A plain `op` put node b at -504 V (the kit's res_xhigh_po), or the
+  bias generator's output near VDDA with VBG at 1.68 V, and the choice flipped with small changes
+  of the netlist. The stab and noise benches check VBG and fail on such a point; see the bench
+  entries for the fix.
+- **Sampled noise, three attempts.** The noise bench's contributions showed that the bias line's
+  noise, mirrored twenty times into the op-amp's sink, and the input pair set most of it, ahead of
+  the mirror legs, Q1 and R0. Each attempt's figure at tt, ss and ff, in uV rms:
+
+  | attempt | change | noise | cost |
+  |---|---|---|---|
+  | first cut | | 605, 517, 699 | |
+  | 1 | op-amp current 2.5 to 4 uA while on, pair area doubled, bias units L=8 | 290 at tt | cold start 30 us, rejected |
+  | 2 | bias units back to W=2 L=2, tail and sink switched in their drains | 382, 334, 438 | 0.13 uA average |
+  | 3 | RC filter of 2.3 Mohm and 0.9 pF on the sink's gate | 304 at ff | cold-start overshoot of 190% and 22 us at ss, rejected |
+  | kept | attempt 2 with the low-threshold pair | 363, 320, 414 | average current 3.27 uA at tt |
+
+  The row of 0.24 mV stays missed within the current budget. The remaining knob is the bias
+  line's noise, which wants a bias current of its own for the sink or a much larger capacitance
+  on the line, both costing the cold start.
+- **Mismatch, three attempts.** The mc bench over 30 fixed seeds at tt, sigma in mV:
+
+  | attempt | change | VREF | VBG | VREF minus HOLD |
+  |---|---|---|---|---|
+  | first cut | | 16.3 | | |
+  | 1 | legs of six W=2 L=8 units at 0.25 V of overdrive, op-amp pair and mirror doubled | 13.5 | 9.8 | 10.7 |
+  | 2 | legs of eight or twelve units, or the op-amp doubled again | 12.4 to 18.2 | 9.5 to 11.3 | 10.5 to 12.2 |
+  | 3 | low-threshold pair, needed for the dead zone at ss | 13.1 | 13.1 | 8.2 |
+
+  From attempts 1 and 3 the input pair gives about 7 mV at VBG with regular and 11 mV with
+  low-threshold devices, and the rest of the bandgap about 7 mV. Eight low-threshold units a
+  side put some mismatch samples in false states and were not kept.
+
+## Hold leakage
+
+- **The 27 C droop is GIDL, not a settling tail.** With HOLD held at 0.6 V the leak bench reads
+  the current into HOLD by device. S2's n+ junction gives -1.25 fA at 27 C and -71.7 fA at 70 C,
+  its p+ junction 1.6 to 1.9 fA and 67 fA, and the GIDL of S2's PMOS (gate at VDDA, source at
+  0.6 V) 0.4 fA at ss to 18 fA at ff, flat in temperature. At gmin 1e-15 S gmin is 43% of the n+
+  current at 27 C, so the rise of 57.6 is a lower bound.
+
+## Layout
+
+- **`writeall force` rewrote a kit cell.** Run as root, Magic saved the kit's pnp cell back under
+  PDK_ROOT. `layout_end` in `layout/common.tcl` now marks every cell whose file lies under
+  PDK_ROOT read-only and writes the project's cells by name.
+- **A MIM over devices passed both DRC decks.** The kit's capm.10 rule (a MIM must not straddle
+  nwell, diff, tap, poly, li1 or met1) is checked by neither deck, so the op-amp's Miller
+  capacitors sit beside its devices.
+- **Magic counts metal4 over a MIM as metal4 to metal3 capacitance.** With the generator's full
+  top-plate contact HOLD had 182 fF of wiring to VSS, most of it shielded by the top plate on
+  silicon. The hold capacitor's contact strips cover 20% of each plate and a bar joins them
+  (53 fF).
