@@ -2,12 +2,13 @@ LEAVES := bias_gen bgr_core bgr_opamp bgr_startup tswitch hold_cap vbuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 COSIM := build/cosim/canvell_seq_cosim.so
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard $(LEAVES:%=layout/%.tcl)))
+CORE_LEAVES := bgr_core bgr_opamp bgr_startup tswitch hold_cap
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists cosim layout typ corners crossings test pytest signoff miller-check core model logic datasheet clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -22,9 +23,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 $(COSIM): rtl/canvell_seq.sv rtl/canvell_seq_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh build/cosim
 
-# LEAF LAYOUTS
+# LEAF LAYOUTS AND THE CORE
 # Magic goes on after a script error and exits 0, so the written files are the test
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/canvell_core.gds
+
+build/layout/canvell_core.gds: $(CORE_LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
@@ -59,8 +62,14 @@ signoff: all
 miller-check:
 	sh scripts/patched_run.sh tests/faults/compensation_x10.patch wake tt ss ff
 
+# DRAWN CORE: DRC, LVS, EXTRACTION AND ITS ROW, THEN THE MACRO'S BENCHES ON THE EXTRACTION
+core: layout netlists
+	signoff run signoff/canvell_core.toml
+	signoff run signoff/canvell.toml --only spec
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/canvell_core.gds doc/canvell_core.png
+
 # NOT BUILT YET
-core model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 logic: cosim

@@ -5,13 +5,19 @@ canvell noise: sampled noise of the bandgap on HOLD in the tracking state
 .include spice/res_temp.spice
 
 * HOST SUPPLIES
-vdda_host vdda_host 0 dc {vdd} ac 1
+* The bench runs twice through measure.powerup. The first run ramps the supplies
+* and enables from zero as at a cold start, and its settled node voltages become
+* the nodesets of the second, where op and .noise take the dc values. A plain
+* operating-point search can hold node b at hundreds of volts or settle the bias
+* generator or the bandgap in a false state.
+vdda_host vdda_host 0 dc {vdd} ac 1 pwl(0 0 0.5u {vdd})
 rdda_host vdda_host VDDA 10
-vddd_host vddd_host 0 {vddd}
+vddd_host vddd_host 0 dc {vddd} pwl(0 0 0.5u {vddd})
 rddd_host vddd_host VDDD 10
 
 * TRACKING STATE
-vhigh logic_high 0 {vddd}
+* Every block starts from off at 1 us in the power-up run
+vhigh logic_high 0 dc {vddd} pwl(0 0 1u 0 1.002u {vddd})
 xio VDDD 0 logic_high logic_high logic_high logic_high logic_high 0 logic_high
 + bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
 
@@ -53,11 +59,10 @@ ilone 0 lone dc 0 ac 1
 .control
 set num_threads=1
 
-* The kit's res_xhigh_po can hold node b at hundreds of volts in a plain operating-point
-* search. Going straight to gmin stepping lands on the working state at every corner,
-* and the bench still fails unless VBG is between 0.5 and 0.7 V.
-option noopiter
+* OPERATING POINT
+* The nodes printed here are checked against the settled power-up
 op
+print v(xdut.vbg) v(vref) v(a) v(b) v(gate)
 let noise_vbg = v(xdut.vbg)
 echo "noise_vbg_v = $&noise_vbg"
 

@@ -3,13 +3,18 @@ canvell stab: bandgap and buffer loops by double injection, loaded as in the mac
 .include spice/res_temp.spice
 
 * HOST SUPPLIES
-vdda_host vdda_host 0 {vdd}
+* The bench runs twice through measure.powerup. The first run ramps the supplies
+* and enables from zero as at a cold start, and its settled node voltages become
+* the nodesets of the second, where op and .ac take the dc values. A plain
+* operating-point search can settle the bandgap or res_xhigh_po in a false state.
+vdda_host vdda_host 0 dc {vdd} pwl(0 0 0.5u {vdd})
 rdda_host vdda_host VDDA 10
-vddd_host vddd_host 0 {vddd}
+vddd_host vddd_host 0 dc {vddd} pwl(0 0 0.5u {vddd})
 rddd_host vddd_host VDDD 10
 
 * TRACKING STATE
-vhigh logic_high 0 {vddd}
+* Every block starts from off at 1 us in the power-up run
+vhigh logic_high 0 dc {vddd} pwl(0 0 1u 0 1.002u {vddd})
 xio VDDD 0 logic_high logic_high logic_high logic_high logic_high 0 logic_high
 + bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
 
@@ -41,12 +46,12 @@ cload vref 0 10p
 .control
 set num_threads=1
 
-* A plain operating-point search can settle the bandgap in a false state, so gmin
-* stepping starts at once; the post-processing still checks VBG
-option noopiter
+* OPERATING POINT
+* The nodes printed here are checked against the settled power-up
 set wr_vecnames
 set wr_singlescale
 op
+print v(vbg) v(vref) v(a) v(b) v(gate)
 let stab_vbg = v(vbg)
 let stab_vref = v(vref)
 echo "stab_vbg_v = $&stab_vbg"

@@ -148,8 +148,13 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
   state, and only the start-up can clear it.
 - **False operating points.** A plain `op` put node b at -504 V (the kit's res_xhigh_po), or the
   bias generator's output near VDDA with VBG at 1.68 V, and the choice flipped with small changes
-  of the netlist. The stab and noise benches check VBG and fail on such a point; see the bench
-  entries for the fix.
+  of the netlist (going straight to gmin stepping worked at tt, ss and ff for one netlist and
+  failed at ss_cold_lowrc for the next). Fix: the stab and noise benches are command benches
+  (`measure/powerup.py`) that first power the circuit up in a transient from zero, write its node
+  voltages with `wrnodev`, and then run the `.ac` or `.noise` deck with those voltages as
+  nodesets. The second run's operating point must agree with the power-up within 2 mV on VBG,
+  VREF, a, b and the mirror gate, and the post still fails unless VBG is between 0.5 and 0.7 V.
+  They run at tt, ss, ff and every crossing corner.
 - **Sampled noise, three attempts.** The noise bench's contributions showed that the bias line's
   noise, mirrored twenty times into the op-amp's sink, and the input pair set most of it, ahead of
   the mirror legs, Q1 and R0. Each attempt's figure at tt, ss and ff, in uV rms:
