@@ -224,9 +224,9 @@ C {lab_pin.sym} 4180 230 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 4180 200 0 1 {name=l152 lab=VSS}
 T {COMPENSATION} 1920 380 0 0 0.4 0.4 {}
 T {The slewing output stage pulls stage1 to VSS, and stage1 must charge Cc back to the VGS of M6 before the output stops,
-which shows as overshoot. Cc (0.51 pF) is set by the phase margin at ff against the poles of the large pair and mirror,
-and the 300 nA tail keeps that recovery, and the overshoot, near 100 mV. Rz of about 0.46 Mohm puts the zero near the output pole.
-Rz is res_xhigh_po, not a triode MOSFET, so it does not move with the gate drive.} 1920 420 0 0 0.2 0.2 {}
+which shows as overshoot. Cc (0.52 pF) is set by the phase margin at ff against the poles of the large pair and mirror,
+and the 300 nA tail keeps that recovery short, so a full-scale slew overshoots by under 120 mV.
+Rz of about 0.6 Mohm puts the zero near the output pole. Rz is res_xhigh_po, not a triode MOSFET, so it does not move with the gate drive.} 1920 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1960 600 0 0 {name=RZ1 W=0.35 L=40 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1960 570 0 1 {name=l153 lab=stage1}
 C {lab_pin.sym} 1960 630 0 1 {name=l154 lab=zero}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 2140 600 0 0 {name=l158 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 600 0 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2360 570 0 1 {name=l159 lab=comp}
 C {lab_pin.sym} 2360 630 0 1 {name=l160 lab=out}
-T {0.51 pF, bottom plate
+T {0.52 pF, bottom plate
 on the low-impedance out} 2380 650 0 0 0.15 0.15 {}
 C {capa.sym} 2560 600 0 0 {name=C1 m=1 value=3f}
 C {lab_pin.sym} 2560 570 0 1 {name=l161 lab=stage1}

@@ -55,11 +55,21 @@ kept in the project. The entries on the second cut of the bandgap follow those o
   in 0.4 to 0.6 us.
 - **The start-up leak stack was too weak.** Four diodes of L=20 raised the start node 0.6 mV/us at
   ss. Two diodes of L=8 leak 0.13 nA at ss and 18 nA at ff.
-- **A long-channel input pair left no headroom.** A pfet of L of 1 um or more needs VSG of 0.93 to
-  1.0 V at ss, 0 C, which left the tail about 0.1 V. The input pair is L=0.3 with its body on the
-  tail (VSG 0.80 V, 0.17 V of tail margin).
-- **Overshoot after slewing.** With Cc of 0.52 pF the buffer overshot 140 mV and took 8.8 us to
-  settle. Cc of 0.25 pF with a 1 Mohm nulling resistor gives 100 mV and 7.2 us at 59 to 63 deg.
+- **A long-channel input pair left no headroom** in the first cut. A pfet_01v8 of L of 1 um or
+  more needs VSG of 0.93 to 1.0 V at ss, 0 C, which left the tail about 0.1 V, so the first cut's
+  pair was L=0.3 (2.4 um2) and gave most of its 8.3 mV of offset sigma. The pair is now four
+  pfet_01v8_lvt units of 24/1 a side (96 um2) and the mirror 3/4: the offset sigma over the 30
+  seeds is 1.94 mV, and the tail keeps 0.59 V above saturation at ss, 0 C, 1.62 V.
+- **The larger pair and mirror cost phase margin** (53.4, 57.9 and 47.9 deg at tt, ss and ff),
+  because their capacitance lowers the mirror's pole. Cc of 0.52 pF brings it back to 61.8, 64.7
+  and 59.4 deg; a larger nulling resistor made it worse by raising the crossover.
+- **Overshoot after slewing.** The first stage must recharge Cc after a slew, in a time set by Cc
+  over the tail current. Cc of 0.52 pF on a 200 nA tail overshot 132 mV and took 11.5 us to settle
+  at ss, so the tail is 300 nA (+0.11 uA on the average) and Rz about 0.6 Mohm: the overshoot is
+  106, 119 and 95 mV at tt, ss and ff, against 96, 109 and 79 mV in the first cut.
+- **Mismatched current density gave a systematic offset** of -0.6 to -1.8 mV with a 1/8 mirror
+  and +0.4 to +0.6 mV with a 4/4 mirror on three tail units. The 3/4 mirror at 150 nA tracks the
+  second stage's 1/1 unit at 100 nA (-0.01, +0.20 and -0.44 mV).
 - **Minimum-length pfets leaked 21 nA each** at ff, 70 C, and the switch drivers drew 63 nA.
   Every pfet that sits off across the supply has L=0.25 (now about 1 pA each).
 - **Driver skew of 143 ps at S2 opening** at tt. The pass-gate pfet was narrowed to 0.42 um
@@ -178,9 +188,12 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
   | 1 | legs of six W=2 L=8 units at 0.25 V of overdrive, op-amp pair and mirror doubled | 13.5 | 9.8 | 10.7 |
   | 2 | legs of eight or twelve units, or the op-amp doubled again | 12.4 to 18.2 | 9.5 to 11.3 | 10.5 to 12.2 |
   | 3 | low-threshold pair, needed for the dead zone at ss | 13.1 | 13.1 | 8.2 |
+  | kept | attempt 3 with vbuf's pair and mirror resized | 10.9 | 10.6 | 1.9 |
 
-  From attempts 1 and 3 the input pair gives about 7 mV at VBG with regular and 11 mV with
-  low-threshold devices, and the rest of the bandgap about 7 mV. Eight low-threshold units a
+  Attempts 1 and 3 differ only in the pair's threshold, and they put the op-amp's input pair at
+  roughly 7 mV of VBG's spread with regular and 10 mV with low-threshold devices (30 samples
+  scatter by about a quarter), the rest of the bandgap at about 7 mV. The stretch row stays missed
+  until the pair gains area without false states. Eight low-threshold units a
   side put some mismatch samples in false states and were not kept.
 
 ## Hold leakage
@@ -203,3 +216,18 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
   top-plate contact HOLD had 182 fF of wiring to VSS, most of it shielded by the top plate on
   silicon. The hold capacitor's contact strips cover 20% of each plate and a bar joins them
   (53 fF).
+
+## Split supplies
+
+- **VDDD below VDDA leaves the enable PMOS devices on VDDA partly on.** They are driven from VDDD
+  without level shifters. From the tt split-supply crossings and a static sweep of VDDD with VDDA
+  at 1.98 V (block-level runs, not kept):
+
+  | VDDD below VDDA | ff, 70 C | tt, 27 C |
+  |---|---|---|
+  | 0.36 V | enable PMOS devices leak 4 to 5 nA each; vbuf and op-amp bias fall 8%; VREF moves +0.055 mV | bias -0.9%; VREF unchanged |
+  | 0.48 V | bias -42%; VREF +1.0 mV | bias -5.7%; VREF +0.07 mV |
+  | 0.58 V | VREF -39 mV | bias -25%; VREF +0.7 mV |
+
+  The ranges allow 0.36 V at most, so the pin table states that limit instead of adding level
+  shifters. With VDDD 0.36 V above VDDA nothing moves (VREF 0.6000 V, 3.04 uA).
