@@ -211,7 +211,8 @@ sign-off run. Every figure below is from the schematic unless it says extracted,
        bias currents fell by 8 to 11%.
      - low
      - The pin table states how far VDDD may sit below VDDA, from the split-supply crossings.
-     - ``make crossings``, corners ``tt_vddd_low`` and ``tt_vddd_high`` (``doc/crossings.md``).
+     - ``make crossings``, corners ``tt_vddd_low`` and ``tt_vddd_high`` (``doc/crossings.md``,
+       every row met); the pin table in the README states at most 0.36 V.
    * - C8
      - The droop fell or changed sign from 27 to 70 C, a near cancellation of S2's two
        junctions.
@@ -252,8 +253,9 @@ Review of the changed plan
      - Larger matched devices load the op-amp's output and cost phase margin and start-up time.
      - medium
      - The legs gain area at about 0.25 V of overdrive, and the loop was rechecked with them.
-     - ``stab`` and ``startup`` benches: ``bgr_pm_deg`` 57.9, 61.2 and 51.5 deg and
-       ``bgr_start_us`` 4.5, 6.6 and 3.1 us at tt, ss and ff. The gate sits at 0.35 V at ss.
+     - ``stab`` and ``startup`` benches: ``bgr_pm_deg`` 58.7, 60.9 and 54.5 deg and
+       ``bgr_start_us`` 4.5, 6.3 and 3.0 us at tt, ss and ff. The legs put about 2.4 pF of
+       gate on the op-amp's output, and the gate sits at 0.35 V at ss.
    * - P4
      - A swap of two pnp units' straps keeps the device counts and passes LVS.
      - medium

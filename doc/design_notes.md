@@ -136,6 +136,10 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
 - **Forty bias units of L=8 made the cold start take 30 us.** The bias line's gate capacitance
   (5.4 pF) charges from the 100 nA of bias_gen. The units are back at W=2 L=2, which costs the
   noise that the longer units had saved (0.29 mV against 0.38 mV at tt).
+- **The legs' gate load.** Eighteen W=2 L=8 units put about 2.4 pF of gate on the op-amp's
+  output (288 um2), as much as the first cut's three nf=6 legs, at a higher overdrive. The gate
+  sits at 0.35 V at ss, 0.56 V at tt and 0.76 V at ff, and the loop's phase margin is 58.7, 60.9 and
+  54.5 deg (48.1 deg at the crossing ss_cold_lowrc).
 - **A long op-amp mirror cost the loop its phase margin.** At L=8 the mirror's pole fell to the
   loop's crossover and the margin went from 54 to 24 deg at tt. The mirror is two W=2 L=4 units
   a side.
