@@ -58,17 +58,9 @@ set pnp_base_li 0.945                   ;# outer edge of the base ring
 set pnp_emitter_li 1.615                ;# west edge of the emitter
 
 # WIRES
-proc hwire {layer y x1 x2 {width 0.3}} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.5}} {
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
+set wire_width_h 0.3
+set wire_width_v 0.5
+set wire_ends 0
 
 # A guard-ring tap from local interconnect up to metal2
 proc ring_tap {x y} {

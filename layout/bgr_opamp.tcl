@@ -32,17 +32,9 @@ proc ring_x {l} {expr {$l / 2.0 + 0.715}}
 proc ring_y {kind w} {expr {$w / 2.0 + ($kind eq "p" ? 0.83 : 0.785)}}
 
 # WIRES
-proc hwire {layer y x1 x2 {width 0.28}} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.28}} {
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
-}
+set wire_width_h 0.28
+set wire_width_v 0.28
+set wire_ends 1
 
 # Metal3 and metal4 pads are 0.5 um square, for the minimum area of a lone pad
 proc via3 {x y} {

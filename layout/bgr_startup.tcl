@@ -30,17 +30,9 @@ set gap 0.6                             ;# between guard rings of neighbours
 set x0 0.3
 
 # WIRES
-proc hwire {layer y x1 x2 {width 0.28}} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.23}} {
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
-}
+set wire_width_h 0.28
+set wire_width_v 0.23
+set wire_ends 1
 
 # GENERATOR GEOMETRY
 # A gate contact on one side only shifts the device inside its cell, so every

@@ -28,17 +28,9 @@ set switch_gap 1.0                      ;# bgr_core to tswitch
 set hold_gap 1.5                        ;# tswitch's hold pin to the bottom plate of hold_cap
 
 # WIRES
-proc hwire {layer y x1 x2 {width 0.3}} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
+set wire_width_h 0.3
+set wire_width_v 0.3
+set wire_ends 0
 
 # Metal3 to metal4 over an area; Magic fills the contact with as many cuts as fit
 proc via3_area {x1 y1 x2 y2} {

@@ -47,6 +47,27 @@ proc device_box {name x y orient layers part} {
     return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
 
+# WIRES
+# A wire centred on its line. Each script sets wire_width_h, wire_width_v and
+# wire_ends (1 runs the wire half its width past both ends, 0 stops it flush).
+proc hwire {layer y x1 x2 {width ""}} {
+    global wire_width_h wire_ends
+    if {$width eq ""} {set width $wire_width_h}
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    set half [expr {$width / 2.0}]
+    set past [expr {$wire_ends ? $half : 0}]
+    rect $layer [expr {$x1 - $past}] [expr {$y - $half}] [expr {$x2 + $past}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width ""}} {
+    global wire_width_v wire_ends
+    if {$width eq ""} {set width $wire_width_v}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    set half [expr {$width / 2.0}]
+    set past [expr {$wire_ends ? $half : 0}]
+    rect $layer [expr {$x - $half}] [expr {$y1 - $past}] [expr {$x + $half}] [expr {$y2 + $past}]
+}
+
 # VIAS
 # Each via is drawn at its minimum size, with its metals stretched along y or x
 proc via1 {x y {along y}} {
