@@ -160,6 +160,15 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
   the start-up circuit was never needed; a start-up fault could not be caught. The bench now
   also holds the first stage low, so that the op-amp holds the mirror off as in the true zero
   state, and only the start-up can clear it.
+- **Three of 30 mismatch samples overshoot at a refresh restart** (11%, 23% and 61% at tt,
+  `signoff sim signoff/canvell.toml startup --corner tt --samples 30`). In those samples the core
+  settles for about 2 us in a low-current state where a equals b with both diodes barely on
+  (VBG 0.22 V, gate 0.66 V), the kick then rises past its threshold and the rescue overshoots.
+  Tried and dropped, each from `startup` runs at tt, ss and ff and the same 30 seeds: a kick delay of
+  a quarter the capacitance fires at every restart (97 to 177% at the nominal corners); a weaker
+  injector (0.42/4 or 0.42/8) rescues more slowly and overshoots as much (up to 98%); injecting
+  into a and b alike leaves the op-amp no difference to act on, so the held zero state is not
+  cleared within 30 us at ss. The case stays open in `signoff/pending`.
 - **False operating points.** A plain `op` put node b at -504 V (the kit's res_xhigh_po), or the
   bias generator's output near VDDA with VBG at 1.68 V, and the choice flipped with small changes
   of the netlist (going straight to gmin stepping worked at tt, ss and ff for one netlist and
