@@ -92,7 +92,7 @@ make core       # the core's layout from Magic Tcl, DRC, LVS and extraction, the
 make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
 ```
 
-`make test` took 479 s on a clean clone with 8 cores (`.ci/run` prints its own time).
+`make test` took 342 to 479 s on a clean clone with 8 cores (`.ci/run` prints its own time).
 
 `make model` and `make datasheet` are not built yet and say so; `make logic` runs the
 Icarus tests and then stops, because the flow is not built yet.
