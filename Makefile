@@ -6,7 +6,7 @@ CORE_LEAVES := bgr_core bgr_opamp bgr_startup tswitch hold_cap
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout typ corners crossings test pytest signoff miller-check core model logic datasheet clean
+.PHONY: all netlists cosim layout typ corners crossings test pytest signoff core model logic datasheet clean
 
 all: netlists cosim layout
 
@@ -57,10 +57,6 @@ pytest: all
 
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
-
-# WAKE BENCH AGAINST A TEN TIMES LARGER MILLER CAPACITOR, RECORDED IN THE DESIGN NOTES
-miller-check:
-	sh scripts/patched_run.sh tests/faults/compensation_x10.patch wake tt ss ff
 
 # DRAWN CORE: DRC, LVS, EXTRACTION AND ITS ROW, THEN THE MACRO'S BENCHES ON THE EXTRACTION
 core: layout netlists

@@ -6,7 +6,7 @@ worked concrete cases through the specification, the architecture and the locked
 hand. The table keeps each fault they could show, the fix taken into the plan, and the test
 or run that covers it now. "Not built yet" means the part that the test needs does not exist,
 and the item stands in ``signoff/pending``. Every figure in the table is from the schematic,
-made by ``signoff run signoff/canvell.toml`` or ``make miller-check``.
+made by ``signoff run signoff/canvell.toml``, or on the first cut by a patched wake run.
 
 First review
 ------------
@@ -26,10 +26,12 @@ First review
      - high
      - The final value is VREF held after the first refresh, and the wake bench runs through
        it. The wake sample opens at cycle 16. PD is released just after a CLK edge.
-     - ``wake`` bench (``wake.wake_us`` against the post-refresh value). ``make
-       miller-check`` runs it with the Miller capacitor ten times larger; it reads over
+     - ``wake`` bench (``wake.wake_us`` against the post-refresh value). On the first
+       cut's schematic, the bench with the Miller capacitor ten times larger read over
        20 us only at ss (18.3 us at tt, 15.2 us at ff), as recorded in the design notes.
-       The planted compensation fault is not built yet.
+       The planted compensation fault is not built yet; it comes with the model and must
+       change the layout script too, because the wake bench now simulates the extracted
+       core (P2).
    * - DR2
      - ngspice drops res_xhigh_po's temperature coefficient, worth about 50 ppm/C of VREF
        that a plain temperature sweep cannot show.

@@ -297,24 +297,8 @@ for {set k 1} {$k <= $columns} {incr k 2} {
 
 # ENABLE SWITCHES
 # These have a gate contact on one side only, which shifts the device within its
-# cell, so their contacts are read from a probe rather than from the offsets above
-proc probe_mos {kind size args} {
-    set device [expr {$kind eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
-    place_device probe $device 0 0 0 {*}$size nf 1 {*}$args
-    set found [dict create]
-    foreach {key layers part} {
-        source ndiffc,pdiffc {-20 -20 0 20}
-        drain ndiffc,pdiffc {0 -20 20 20}
-        gate polycont {-20 -20 20 20}
-        south psubdiffcont,nsubdiffcont {-0.5 -20 0.5 0}
-    } {
-        lassign [device_box probe 0 0 0 $layers $part] x1 y1 x2 y2
-        dict set found $key [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-    }
-    select cell probe
-    delete
-    return $found
-}
+# cell, so their contacts are read from a probe (probe_mos) rather than from the
+# offsets above
 
 # MN7 and MN8 stand just north of the units' ring, each with its source over the
 # ring line that carries its current up and its gate contact on top. MP6 and MP5

@@ -35,28 +35,7 @@ set wire_width_v 0.23
 set wire_ends 1
 
 # GENERATOR GEOMETRY
-# A gate contact on one side only shifts the device inside its cell, so every
-# size is drawn once as a probe and its contacts and ring are read back
-proc probe_mos {kind size args} {
-    set device [expr {$kind eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
-    place_device probe $device 0 0 0 {*}$size nf 1 {*}$args
-    set found [dict create]
-    foreach {key layers part} {
-        source ndiffc,pdiffc {-20 -20 0 20}
-        drain ndiffc,pdiffc {0 -20 20 20}
-        gate polycont {-20 -20 20 20}
-        south psubdiffcont,nsubdiffcont {-0.5 -20 0.5 0}
-        north psubdiffcont,nsubdiffcont {-0.5 0 0.5 20}
-    } {
-        lassign [device_box probe 0 0 0 $layers $part] x1 y1 x2 y2
-        dict set found $key [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-    }
-    select cell probe
-    lassign [box values] x1 y1 x2 y2
-    dict set found half [list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]]
-    delete
-    return $found
-}
+# Every size is drawn once as a probe (probe_mos) and its contacts and ring are read back
 
 # Gates face the rails and sources and drains the channel. The ring side under
 # each rail carries contacts up to metal1.

@@ -68,6 +68,30 @@ proc vwire {layer x y1 y2 {width ""}} {
     rect $layer [expr {$x - $half}] [expr {$y1 - $past}] [expr {$x + $half}] [expr {$y2 + $past}]
 }
 
+# A kit MOSFET drawn once at the origin and deleted again. A gate contact on one
+# side only shifts the device inside its cell, so its source, drain and gate
+# contacts, the ring's taps south and north, and its half size are read back.
+proc probe_mos {kind size args} {
+    set device [expr {$kind eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
+    place_device probe $device 0 0 0 {*}$size nf 1 {*}$args
+    set found [dict create]
+    foreach {key layers part} {
+        source ndiffc,pdiffc {-20 -20 0 20}
+        drain ndiffc,pdiffc {0 -20 20 20}
+        gate polycont {-20 -20 20 20}
+        south psubdiffcont,nsubdiffcont {-0.5 -20 0.5 0}
+        north psubdiffcont,nsubdiffcont {-0.5 0 0.5 20}
+    } {
+        lassign [device_box probe 0 0 0 $layers $part] x1 y1 x2 y2
+        dict set found $key [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    select cell probe
+    lassign [box values] x1 y1 x2 y2
+    dict set found half [list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]]
+    delete
+    return $found
+}
+
 # VIAS
 # Each via is drawn at its minimum size, with its metals stretched along y or x
 proc via1 {x y {along y}} {

@@ -27,13 +27,13 @@ def powered(folder, deck):
 
 
 # DECK
-def test_deck_splits_around_its_control_block():
+def test_deck_splits_around_its_control_block(tmp_path):
     text = "title\n.include spice/x.spice\nr1 a 0 1\n.control\nop\n.endc\n.end\n"
     title, circuit, control = powerup.split_deck(text, "deck")
     assert title == "title"
     assert circuit == [".include spice/x.spice", "r1 a 0 1"]
     assert control == [".control", "op", ".endc"]
-    assert powerup.absolute_includes(circuit, Path("/project"))[0] == ".include /project/spice/x.spice"
+    assert powerup.absolute_includes(circuit, tmp_path)[0] == f".include {tmp_path / 'spice' / 'x.spice'}"
 
 
 @pytest.mark.parametrize("text", ["title\nr1 a 0 1\n.end\n",

@@ -3,7 +3,8 @@
 Each entry is a failure met while building the macro, with its cause and the fix taken. Every
 figure is from a schematic simulation at the corner named, unless it says extracted. Figures of
 the macro come from the benches named, run by `signoff run signoff/canvell.toml`,
-`signoff sim signoff/canvell.toml BENCH --corner CORNER` or `make miller-check`. Figures of a
+`signoff sim signoff/canvell.toml BENCH --corner CORNER` or, on the first cut, a patched run of
+the wake bench with the Miller capacitor ten times larger. Figures of a
 single block come from block-level test decks run while that block was designed, which are not
 kept in the project. The entries on the second cut of the bandgap follow those of the first.
 
@@ -105,9 +106,11 @@ kept in the project. The entries on the second cut of the bandgap follow those o
 - **The first start-up circuit drew about 100 uA** for tens of nanoseconds at each switch-on,
   and VDDA dipped 1 mV through the bench's 10 ohm source. The weak start-up pull of the present
   bandgap replaced it.
-- **A Miller capacitor ten times larger is caught at ss only.** `make miller-check` gives
-  wake_us of 18.3 us at tt and 15.2 us at ff, and at ss VREF is not within 1 mV before the
-  refresh. The op-amp is fast enough that the slip costs less than the 20 us budget except at ss.
+- **A Miller capacitor ten times larger is caught at ss only** on the first cut's schematic: the
+  wake bench on a patched copy gave wake_us of 18.3 us at tt and 15.2 us at ff, and at ss VREF was
+  not within 1 mV before the refresh. The op-amp is fast enough that the slip costs less than the
+  20 us budget except at ss. The patch and its make target were removed once the wake bench
+  simulated the extracted core, where a patch of the schematic alone is not seen.
 - **Sampled noise is four times the plan.** The `noise` bench estimates 0.52 to 0.70 mV rms
   frozen at each refresh. The op-amp's input pair dominates, and quadrupling its area only took
   the figure from 0.49 to 0.42 mV in a block-level run. The remaining knobs are outside the
@@ -225,6 +228,17 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
 - **A MIM over devices passed both DRC decks.** The kit's capm.10 rule (a MIM must not straddle
   nwell, diff, tap, poly, li1 or met1) is checked by neither deck, so the op-amp's Miller
   capacitors sit beside its devices.
+- **Mcon spacing at guard-ring corners.** Rings with full contacts on two meeting sides, or
+  equal neighbours sharing a ring, put mcons too close at the corner (mcon.2 in both decks). The
+  switch's left-side coverage is 50% and the start-up's neighbours sit 0.6 um apart.
+- **A one-sided gate contact moves the device inside its cell**, which gave li and metal1
+  spacing errors on the op-amp's enable switches. Contact positions are read from a probe device
+  (`probe_mos` in `layout/common.tcl`).
+- **Overlapping guard rings between subcells** (the op-amp's drain switches against the bias
+  array) are refused by Magic. The switches moved 1 um up, with the rings joined in local
+  interconnect.
+- **Ideal wire-load capacitors fail LVS.** They were removed from the drawn leaves' schematics;
+  the leaf-level benches carry the estimates in `canvell_analog_leaves` instead.
 - **Magic counts metal4 over a MIM as metal4 to metal3 capacitance.** With the generator's full
   top-plate contact HOLD had 182 fF of wiring to VSS, most of it shielded by the top plate on
   silicon. The hold capacitor's contact strips cover 20% of each plate and a bar joins them
