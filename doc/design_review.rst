@@ -4,9 +4,8 @@ Design review
 The plan was reviewed twice before design work, by readers who had no part in it and who
 worked concrete cases through the specification, the architecture and the locked limits by
 hand. The table keeps each fault they could show, the fix taken into the plan, and the test
-or run that covers it now. "Not built yet" means the part that the test needs does not exist,
-and the item stands in ``signoff/pending``. Every figure in the table is from the schematic,
-made by ``signoff run signoff/canvell.toml``, or on the first cut by a patched wake run.
+or run that covers it now. A figure says whether it is from the schematic, the extracted core
+or the model, and names its run.
 
 First review
 ------------
@@ -29,9 +28,7 @@ First review
      - ``wake`` bench (``wake.wake_us`` against the post-refresh value). On the first
        cut's schematic, the bench with the Miller capacitor ten times larger read over
        20 us only at ss (18.3 us at tt, 15.2 us at ff), as recorded in the design notes.
-       The planted compensation fault is not built yet; it comes with the model and must
-       change the layout script too, because the wake bench now simulates the extracted
-       core (P2).
+       The planted model-moving fault is in vbuf (P2).
    * - DR2
      - ngspice drops res_xhigh_po's temperature coefficient, worth about 50 ppm/C of VREF
        that a plain temperature sweep cannot show.
@@ -119,7 +116,9 @@ Second review
      - high
      - The core is placed and wired as one cell by Tcl, and DRC, LVS, extraction and the
        extracted rows run on that cell.
-     - Not built yet (no layout exists).
+     - ``canvell_core`` is drawn by ``layout/canvell_core.tcl`` and judged by
+       ``signoff/canvell_core.toml`` (DRC, LVS, extraction). The macro, wake, line, tc, repair,
+       ramp and model benches simulate its extraction, as each run's ``cells.spice`` says.
    * - R2
      - Phases decoded from the counter can glitch during hold (127 to 128 can briefly decode
        as 252), closing S1 and S2 onto a dead bandgap.
@@ -240,17 +239,23 @@ Review of the changed plan
      - Two independent samples of 0.52 to 0.70 mV rms break the 1 mV wake-up band on a real
        part, and a model with its noise step on would fail the logic bench on most seeds.
      - high
-     - The project's noise row is 0.24 mV rms at every corner. The model's part (its noise step
-       at zero in the agreement and logic benches, a seeded count of wake-ups) comes with the
-       model.
-     - ``noise`` bench, row ``sampled_noise`` (missed, in ``signoff/pending``). The model's part
-       is not built yet.
+     - The project's noise row is 0.24 mV rms at every corner. The model's noise step is zero
+       in the model and logic benches, and a seeded run counts the wake-ups that miss.
+     - ``noise`` bench, row ``sampled_noise`` (missed, in ``signoff/pending``). The model
+       bench passes ``noise_uv`` = 0, and ``tests/test_model.py`` checks that the noise step
+       repeats with its seed. ``make model`` runs 500 seeded wake-ups a corner with the
+       noise bench's estimate and records the misses in ``doc/model_records.md`` (MISSES).
    * - P2
      - A compensation fault in the op-amp's schematic alone is not seen once the macro's benches
        simulate the extracted core.
      - high
-     - The fault comes with the model and patches the layout script with the schematic.
-     - Not built yet; it comes with the model.
+     - The fault that moves the model's figures is planted in vbuf, which stays schematic on
+       the wake path, because a Miller capacitor large enough to fail at two corners does not
+       fit the core's floorplan (design notes, Model and planted faults).
+     - Two ``[[fault]]`` entries of ``signoff/canvell.toml`` with
+       ``tests/faults/vbuf_output_three_units.patch``: the transistors' ``wake_us`` (239 us,
+       not settled within the frame, at tt and ss) and the model's ``model_wake_us`` (29.6 and
+       37.3 us at tt and ss), on a patched copy with ``signoff sim``.
    * - P3
      - Larger matched devices load the op-amp's output and cost phase margin and start-up time.
      - medium
@@ -271,5 +276,6 @@ Review of the changed plan
      - medium
      - ``canvell_core`` has its layout key in ``signoff/canvell.toml``; the stab, noise, mc and
        startup benches stay on the leaf schematics through ``canvell_core_leaves``.
-     - Each run's ``cells.spice`` names the extracted core. The datasheet's check of it comes
-       with the datasheet.
+     - Each run's ``cells.spice`` names the extracted core. ``make datasheet`` tags every row
+       from it and stops if a row of an extracted bench ran on the schematic core
+       (``tests/test_datasheet.py``, on a run tree whose core is schematic).

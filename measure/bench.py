@@ -55,10 +55,19 @@ class Frame:
         return float(np.interp(self.held_time, self.time, values))
 
     def wake_time(self, vref):
-        """PD release to VREF within 1 mV of its held value, and staying so until the refresh."""
+        """PD release to VREF within 1 mV of its held value, and staying so until the refresh.
+
+        A wake-up still outside the band when the refresh starts has not ended within its frame.
+        Its time is then the whole wait to the refresh, a lower bound, and wake_settled is 0.
+        """
         refresh_start = self.cycle0 + BANDGAP_ON_CYCLE * CYCLE
-        return figures.settle_time(self.time, vref, self.release, 1e-3, final=self.held(vref),
-                                   t_end=refresh_start)
+        try:
+            self.wake_settled = 1
+            return figures.settle_time(self.time, vref, self.release, 1e-3, final=self.held(vref),
+                                       t_end=refresh_start)
+        except figures.NotSettled:
+            self.wake_settled = 0
+            return refresh_start - self.release
 
 
 # BENCHES
@@ -98,6 +107,7 @@ def wake(folder):
     # The final value is the one held after the first refresh
     frame = Frame(folder / "wake.dat")
     report("wake_us", frame.wake_time(frame.signal("v(vref)")) * 1e6)
+    report("wake_settled", frame.wake_settled)
 
 
 def line(folder):
@@ -290,6 +300,7 @@ def ramp(folder):
     vref = frame.signal("v(vref)")
     ready = frame.signal("v(ready)")
     report("ramp_wake_us", frame.wake_time(vref) * 1e6)
+    report("ramp_wake_settled", frame.wake_settled)
     # READY must stay low while PD is held, and VREF must be in its band when READY rises
     ready_rise = figures.rising_edge(frame.time, ready, frame.release)
     report("ramp_ready_us", (ready_rise - frame.release) * 1e6)

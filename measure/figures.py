@@ -114,6 +114,10 @@ def pedestal(time, voltage, s2_open, slope, delay=5e-6, before=20e-9):
 
 
 # SETTLING
+class NotSettled(ValueError):
+    """The record is outside the band at the end of its window."""
+
+
 def settle_time(time, values, t_edge, band, final=None, relative=False, t_end=None):
     """Time from t_edge until values enter and stay within band of final.
 
@@ -137,7 +141,7 @@ def settle_time(time, values, t_edge, band, final=None, relative=False, t_end=No
         return 0.0
     k = outside[-1]
     if k == len(error) - 1:
-        raise ValueError(f"not within the band at {end:.6g} s")
+        raise NotSettled(f"not within the band at {end:.6g} s")
     boundary = np.sign(error[k]) * limit
     fraction = (error[k] - boundary) / (error[k] - error[k + 1])
     return float(t_window[k] + fraction * (t_window[k + 1] - t_window[k]) - t_edge)

@@ -1,0 +1,6 @@
+current_design canvell_seq
+create_clock -name clk -period 1000.0000 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_input_transition 1.2000 [get_ports {clk}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500

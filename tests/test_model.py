@@ -1,0 +1,183 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import bench, model
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def write_record(path, time, columns):
+    names = " ".join(["time", *columns])
+    rows = np.column_stack([time, *columns.values()])
+    path.write_text(names + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+# SYNTHETIC RECORDS
+def test_tail_gives_back_time_constant():
+    time = np.linspace(0, 20e-6, 4001)
+    tau = 0.8e-6
+    values = np.where(time < 2e-6, 0.0, 0.6 * (1 - np.exp(-(time - 2e-6) / tau)))
+    fitted, intercept, final = model.exponential_tail(time, values, 2e-6, 20e-6)
+    assert fitted == pytest.approx(tau, rel=0.02)
+    assert intercept == pytest.approx(0.6, rel=0.02)
+    assert final == pytest.approx(0.6, abs=1e-6)
+
+
+def test_start_gives_back_delay():
+    time = np.linspace(0, 30e-6, 6001)
+    edge, delay, tau = 1e-6, 1.8e-6, 0.3e-6
+    start = edge + delay
+    values = np.where(time < start, 0.0, 0.6 * (1 - np.exp(-(time - start) / tau)))
+    fitted, intercept, final = model.exponential_tail(time, values, edge, 30e-6)
+    assert fitted == pytest.approx(tau, rel=0.03)
+    assert model.start_delay(fitted, intercept, final) == pytest.approx(delay, rel=0.03)
+
+
+def buffer_step(time, edge, slew, tau, final):
+    """A slew-limited rise that turns into first-order settling where the slopes meet."""
+    knee = final - slew * tau
+    t_knee = edge + knee / slew
+    return np.where(time < edge, 0.0,
+                    np.where(time < t_knee, slew * (time - edge),
+                             final - slew * tau * np.exp(-(time - t_knee) / tau)))
+
+
+def test_buffer_fit_gives_back_slew_and_time_constant(tmp_path):
+    time = np.linspace(0, 45e-6, 9001)
+    hold = np.where(time < 20e-6, 0.0, 0.6)
+    vref = buffer_step(time, 20e-6, 0.12e6, 0.3e-6, 0.6002)
+    path = tmp_path / "buffer.dat"
+    write_record(path, time, {"v(hold)": hold, "v(vref)": vref})
+    fit = model.fit_buffer(path)
+    assert fit["buf_slew_v_per_us"] == pytest.approx(0.12, rel=0.03)
+    assert fit["buf_tau_us"] == pytest.approx(0.3, rel=0.05)
+    assert fit["buf_offset_mv"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_tail_of_a_step_too_small_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(ValueError, match="too small"):
+        model.exponential_tail(time, 0.6 + 1e-3 * np.exp(-time / 1e-6), 0, 10e-6)
+
+
+def test_tail_of_a_record_out_of_order_fails():
+    time = np.linspace(0, 10e-6, 1001)[::-1]
+    with pytest.raises(ValueError, match="time order"):
+        model.exponential_tail(time, np.ones_like(time), 0, 10e-6)
+
+
+def test_record_that_never_settles_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    values = 0.6 * (1 - np.exp(-time / 5e-6)) + 0.01 * np.sin(time * 2e7)
+    with pytest.raises(ValueError):
+        model.exponential_tail(time, values, 0, 10e-6)
+
+
+# MISSING AND GARBLED RECORDS
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such record"):
+        model.fit_buffer(tmp_path / "buffer.dat")
+
+
+def test_garbled_record_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        model.fit_buffer(CASES / "model_buffer_garbled.dat")
+
+
+def test_leak_log_gives_currents_into_hold():
+    fit = model.fit_leak((CASES / "model_leak.log").read_text())
+    assert fit["leak_n_27_fa"] == pytest.approx(-1.25, rel=1e-3)
+    assert fit["leak_p_27_fa"] == pytest.approx(1.75, rel=1e-3)
+    assert fit["leak_n_rise"] == pytest.approx(57.6, rel=1e-3)
+    assert fit["leak_gidl_fa"] == pytest.approx(3.81, rel=1e-3)
+
+
+def test_leak_log_with_a_missing_temperature_fails():
+    text = (CASES / "model_leak.log").read_text()
+    cut = text[:text.index("[ibd]", text.index("[ibd]") + 1) - 40]
+    with pytest.raises(ValueError, match="not 2"):
+        model.fit_leak(cut)
+
+
+# DECK COMPOSITION
+def test_compose_inlines_levels_and_drops_listed_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt inner a b\nr1 a b 1k\n.ends inner\n")
+    deck = model.compose(CASES / "model_compose.sp", tmp_path / "header.spice", netlist, root=ROOT)
+    assert deck.splitlines()[0] == "model compose test"
+    assert deck.count(".subckt inner") == 0
+    assert ".subckt outer" in deck
+    # the level's control block runs first, the deck's own last
+    assert deck.count(".control") == 2 and deck.rstrip().endswith(".end")
+    assert deck.index("echo level control") < deck.index("print v(a)")
+    assert "$ROOT" not in deck
+
+
+# THE MODEL ITSELF
+def icarus_wake(tmp_path, extra=()):
+    image = model.build_model(tmp_path)
+    model.run_model(image, tmp_path, ["+record=wake.dat", "+record_step_ns=20", *extra], "wake.log")
+    frame = bench.Frame(tmp_path / "wake.dat")
+    return frame, frame.signal("v(vref)")
+
+
+def test_model_wakes_and_holds(tmp_path):
+    frame, vref = icarus_wake(tmp_path)
+    assert 5e-6 < frame.wake_time(vref) < 20e-6
+    assert frame.held(vref) == pytest.approx(0.6, abs=2e-3)
+
+
+def test_model_bad_parameter_fails(tmp_path):
+    with pytest.raises(ValueError, match="model run failed"):
+        icarus_wake(tmp_path, ["+track_tau_us=-1"])
+
+
+def test_model_noise_step_is_seeded(tmp_path):
+    held = []
+    for run in ("a", "b", "c"):
+        folder = tmp_path / run
+        folder.mkdir()
+        seed = 7 if run != "c" else 8
+        frame, vref = icarus_wake(folder, ["+noise_uv=300", f"+seed={seed}"])
+        held.append(frame.held(vref))
+    assert held[0] == held[1]
+    assert held[0] != held[2]
+
+
+@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
+def test_model_runs_alike_in_verilator(tmp_path):
+    frame, vref = icarus_wake(tmp_path)
+    built = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module",
+                            "model_tb", "-Mdir", str(tmp_path / "vl"),
+                            *[str(ROOT / source) for source in model.MODEL_SOURCES]],
+                           capture_output=True, text=True, timeout=600)
+    assert built.returncode == 0, built.stdout[-2000:] + built.stderr[-2000:]
+    done = subprocess.run([str(tmp_path / "vl" / "Vmodel_tb"), "+record=wake_vl.dat", "+record_step_ns=20"],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    other = bench.Frame(tmp_path / "wake_vl.dat")
+    assert other.wake_time(other.signal("v(vref)")) == pytest.approx(frame.wake_time(vref), abs=1e-9)
+
+
+def test_bench_without_its_run_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "measure.model"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "wake_us" not in done.stdout
+
+
+def test_wake_that_never_settles_gives_the_wait_to_the_refresh(tmp_path):
+    frame, vref = icarus_wake(tmp_path, ["+buf_slew_v_per_us=0.001"])
+    refresh_start = frame.cycle0 + bench.BANDGAP_ON_CYCLE * bench.CYCLE
+    assert frame.wake_time(vref) == pytest.approx(refresh_start - frame.release)
+    assert frame.wake_settled == 0

@@ -258,3 +258,57 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
 
   The ranges allow 0.36 V at most, so the pin table states that limit instead of adding level
   shifters. With VDDD 0.36 V above VDDA nothing moves (VREF 0.6000 V, 3.04 uA).
+
+## Model and planted faults
+
+Figures in this section come from `signoff sim signoff/canvell.toml model --corner C` (the fit and
+the model's cold wake-up, with the transistors' own wake-up on the extracted core) and from the
+wake bench on patched copies, as named.
+
+- **HOLD's tracking is not one exponential.** When S1 and S2 close onto an empty HOLD, VBG falls
+  to 0.29 V by charge sharing, and the step reaches the op-amp's loop through the output leg. The
+  error first falls with about 0.85 us, then faster, and rings through 1 mV before it settles,
+  so a straight line through its logarithm missed by a factor of three. Fix: each first-order
+  time constant is fitted from the times at which the record enters, and stays within, a tenth
+  of its step and the wake-up's 1 mV band, so the model takes as long to settle as the circuit.
+- **VBG's fitted time constant came out at 4.3 us.** Its final value was averaged across S3's
+  opening, which kicks VBG by 2 mV through S1's capacitance with S1 open. Fix: the final value is
+  read before S3 opens.
+- **The bandgap restarts faster than it starts cold.** The first fit took the start from a run
+  with the bias settled, as at a refresh. Started with its bias, as at the wake, the bandgap
+  is within 1 mV of its final value 2.8, 4.5 and 1.9 us after the enable at tt, ss and ff,
+  against 2.4, 3.2 and 1.8 us at a restart, so one start delay would have been fitted to the
+  wrong event. Fix: the model has a cold start, counted from bias_en, and a restart, each fitted
+  from its own part of the block run. The model then wakes in 10.6, 14.1 and 8.5 us against the
+  transistors' 10.3, 14.4 and 7.6 us at tt, ss and ff (3.3, 2.2 and 11.4%).
+- **The model is 0.9 us late at ff.** There the buffer's output starts to rise as soon as the
+  buffer is enabled, ahead of HOLD, and overshoots to 0.69 V before it settles, while the model
+  lets VREF follow HOLD through its slew limit alone. The overshoot reaches 0.72 V at ss. No row
+  bounds it, since READY is low until wake cycle 17, but a load that samples VREF before READY
+  would see it.
+- **A wake-up that never settled gave no figure.** The wake bench's measurement stopped with an
+  error when VREF was outside 1 mV of its held value at the refresh, so a slow fault ended as a
+  crash rather than a failed row. Fix: such a wake-up is given as the whole wait to the refresh,
+  a lower bound, and the bench prints `wake_settled = 0` beside it.
+- **The compensation slip could not be drawn large enough.** On the leaf schematics, ten times
+  the op-amp's Miller capacitance (twenty 27 um MIM units) gave a cold wake-up of 17.4 us at tt
+  and 12.9 us at ff (wake bench, `--schematic`, on a patched copy), and the first cut with the
+  same slip failed at ss alone. Failing at two corners needs well over ten times the capacitance,
+  more than twenty plates of the kit's largest MIM (30 um), which is several times the op-amp's
+  area and does not fit the core's floorplan. The model-moving fault is planted in vbuf instead,
+  which stays schematic on the wake path: nine of its twelve output-stage source units are cut
+  off (`tests/faults/vbuf_output_three_units.patch`). It fails wake_us at tt and ss (the wake-up
+  never ends within the first frame) and the model's wake-up row at tt and ss (29.6 and 37.3 us);
+  the fitted slew falls from 0.12 to 0.031 V/us at tt.
+- **A slow buffer lets S2 corrupt the wake sample.** In that fault VREF is still overshooting
+  when S3 closes at wake cycle 18. MID follows VREF to 0.63 V, and S2, open, carries enough of
+  it into HOLD to move HOLD by 5 mV before the first refresh mends it. With the design's buffer
+  VREF has settled well before cycle 18 at every corner.
+
+## Sequencer flow
+
+- **Yosys merges the enable flops with the state.** `running`, `bias_en` and `buf_en` have the
+  same input and the same clear, so synthesis keeps one flop for the three. In the netlist the
+  bias_en and buf_en terms of the lost-enable check cannot fire, and only the bg_en term, whose
+  flop differs, remains. A runt on PD that clears one of the merged flops clears them all, so
+  the check loses nothing on silicon.
