@@ -64,13 +64,18 @@ core: layout netlists
 	signoff run signoff/canvell.toml --only spec
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/canvell_core.gds doc/canvell_core.png
 
-# NOT BUILT YET
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# MODEL FIT AT EACH CORNER, THEN THE LONG HOLD RECORDS AND SEEDED WAKE-UPS (NOT IN CI)
+model: all
+	python3 scripts/model_records.py
 
+# DATASHEET AND THE README'S RESULTS FROM THE LAST SIGN-OFF RUN AND THE MODEL'S RECORDS
+datasheet:
+	python3 scripts/datasheet.py
+
+# SEQUENCER: THE ICARUS TESTS, THEN THE FLOW AS ITS BENCH RUNS IT
 logic: cosim
 	python3 -m pytest -q tests/test_logic.py
-	@echo "make logic: the OpenROAD flow of the sequencer is not built yet (listed in signoff/pending)" >&2; exit 1
+	python3 -m measure.flow
 
 clean:
 	rm -rf build

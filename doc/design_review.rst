@@ -53,9 +53,10 @@ First review
      - bg_en fell with phi_out, so MID floated beside a dead bandgap for one cycle.
      - medium
      - bg_en falls one cycle after S3 has closed, in the wake and in every refresh.
-     - ``tests/logic/seq_tb.sv`` (through ``tests/test_logic.py``) fails if bg_en falls
-       while phi_out and phi_tie are both low; ``macro.mid_min_v`` prints the lowest MID
-       across the gap.
+     - ``tests/logic/seq_tb.sv`` and ``tests/logic/macro_tb.sv`` (the ``logic`` bench, row
+       ``logic_failures``) fail if bg_en falls before S3 has closed; the planted slip
+       ``tests/faults/bg_en_early_off.patch`` is a ``[[fault]]`` caught by that row.
+       ``macro.mid_min_v`` prints the lowest MID across the gap.
    * - DR5
      - The default gmin of 1e-12 S across every junction was larger than the junction
        leakage, so the simulated droop was the simulator's.
@@ -79,6 +80,10 @@ First review
      - PD goes to the sequencer alone, and every output follows the synchronised state.
      - ``tests/logic/seq_tb.sv`` pulses PD for 1 ns, half a cycle and 1.5 cycles at every
        cycle of a frame and accepts only no effect or a whole wake-up.
+       ``tests/logic/macro_tb.sv`` does the same around the real-number model at every wake
+       cycle from -2 to 275 and also checks that READY rises only with VREF within 1 mV of
+       its held value. All 834 of its pulses give a whole wake-up, because PD clears every
+       flop at once in RTL, so its no-effect case is not exercised.
    * - DR8
      - A current window that started before wake cycle 15 held two bandgap periods, and a
        plain difference read the droop 7% low.

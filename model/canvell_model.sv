@@ -3,8 +3,9 @@
 `timescale 1ns / 1ps
 
 // ANALOG BLOCKS
-// Each parameter can be set by a plusarg of the same name. The defaults are the fit at
-// the typical corner (make model), so a bench that sets nothing runs the typical part.
+// Each parameter can be set by a plusarg of the same name. The defaults are the model
+// bench's fit at the typical corner, rounded, so a bench that sets nothing runs the
+// typical part.
 // S3 only ties MID to VREF in hold and moves nothing here, so it has no input.
 module canvell_analog_model (
   input  real  vdda,
@@ -23,26 +24,26 @@ module canvell_analog_model (
   localparam real FrameUs = 256.0;
 
   // FITTED PARAMETERS
-  real temp_c             = 27.0;
-  real bias_delay_us      = 0.47;    // bias_en to the bias within 5%
-  real bg_delay_us        = 2.2;     // cold start with the bias: bias_en to VBG's exponential
-  real bg_tau_us          = 0.55;    // and its first-order settling, switches open
-  real bg_restart_delay_us = 0.2;    // restart with the bias up: bg_en to VBG's exponential
-  real bg_restart_tau_us  = 0.35;
-  real vbg_v              = 0.6;
-  real track_tau_us       = 0.8;     // R4 times Cs, HOLD tracking VBG through S1 and S2
-  real pedestal_mv        = 0.0;     // step on HOLD as S2 opens
-  real hold_cap_pf        = 4.0;
-  real leak_n_27_fa       = 0.0;     // S2's n+ drain junction, current into HOLD at 27 C
-  real leak_n_rise        = 50.0;    // its ratio from 27 C to 70 C
-  real leak_p_27_fa       = 0.0;     // S2's p+ source junction
-  real leak_p_rise        = 50.0;
-  real leak_gidl_fa       = 0.0;     // S2's PMOS GIDL into HOLD, field-driven, flat in temperature
-  real buf_slew_v_per_us  = 0.3;
-  real buf_tau_us         = 0.5;     // settling after the slew
-  real buf_offset_mv      = 0.0;
-  real noise_uv           = 0.0;     // sampled noise frozen on HOLD at each S2 opening, rms
-  int  seed               = 1;
+  real temp_c              = 27.0;
+  real bias_delay_us       = 0.385;    // bias_en to the bias within 5%
+  real bg_delay_us         = 1.83;     // cold start with the bias: bias_en to VBG's exponential
+  real bg_tau_us           = 0.152;    // and its first-order settling, switches open
+  real bg_restart_delay_us = 0.114;    // restart with the bias up: bg_en to VBG's exponential
+  real bg_restart_tau_us   = 0.357;
+  real vbg_v               = 0.60009;
+  real track_tau_us        = 0.549;    // R4 times Cs, HOLD tracking VBG through S1 and S2
+  real pedestal_mv         = 0.00008;  // step on HOLD as S2 opens
+  real hold_cap_pf         = 4.0;
+  real leak_n_27_fa        = -1.25;    // S2's n+ drain junction, current into HOLD at 27 C
+  real leak_n_rise         = 57.6;     // its ratio from 27 C to 70 C
+  real leak_p_27_fa        = 1.76;     // S2's p+ source junction
+  real leak_p_rise         = 38.1;
+  real leak_gidl_fa        = 3.81;     // S2's PMOS GIDL into HOLD, field-driven, flat in temperature
+  real buf_slew_v_per_us   = 0.121;
+  real buf_tau_us          = 0.284;    // settling after the slew
+  real buf_offset_mv       = -0.012;
+  real noise_uv            = 0.0;      // sampled noise frozen on HOLD at each S2 opening, rms
+  int  seed                = 1;
 
   function automatic real plusarg(input string name, input real value);
     real given;

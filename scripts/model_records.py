@@ -130,6 +130,24 @@ def hold_record(path):
     return np.array(rows[:FRAMES])
 
 
+def write_curve(record, path, step=16e-6):
+    """Held VREF every few us over the frames after the first refresh, for the datasheet's plot."""
+    time, vref = read_signal(record, "v(vref)")
+    phi_in = read_signal(record, "v(phi_in)")[1]
+    pd = read_signal(record, "v(pd)")[1]
+    wake_sample = figures.falling_edge(time, phi_in, figures.falling_edge(time, pd))
+    start = figures.falling_edge(time, phi_in, wake_sample + 10e-6) + HOLD_START
+    times = np.arange(start, start + FRAMES * FRAME_US * 1e-6, step)
+    # the six sample cycles of each refresh show the live VBG, not the hold
+    times = times[(times - start) % (FRAME_US * 1e-6) < (FRAME_US - 12) * 1e-6]
+    if times[-1] > time[-1]:
+        raise SystemExit(f"make model: {record} ends before {FRAMES} frames")
+    with open(path, "w") as output:
+        output.write("frame,time_us,vref_v\n")
+        for at, value in zip(times, np.interp(times, time, vref)):
+            output.write(f"{int((at - start) // (FRAME_US * 1e-6)) + 1},{at * 1e6:.3f},{value:.9f}\n")
+
+
 def wake_counts(path):
     lines = Path(path).read_text().split("\n")[1:]
     rows = [line.split() for line in lines if line.strip()]
@@ -173,11 +191,7 @@ def main():
                                                        "+record_step_ns=1000", f"+stop_us={stop_us:g}"],
                       work / f"{name}.log", work)
             holds[corner, temperature] = hold_record(work / f"{name}.dat")
-        table = holds[corner, 70]
-        with open(work / f"hold_70c_{corner}.csv", "w") as output:
-            output.write("frame,time_us,vref_v\n")
-            for number, row in enumerate(table, 1):
-                output.write(f"{number},{row[0]:.3f},{row[2]:.9f}\n")
+        write_curve(work / f"hold_{corner}_70c.dat", work / f"hold_70c_{corner}.csv")
 
     wakes = {}
     for corner in CORNERS:

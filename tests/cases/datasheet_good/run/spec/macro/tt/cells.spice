@@ -1,0 +1,2 @@
+* The cells of bench macro
+* canvell_core, extracted by Magic

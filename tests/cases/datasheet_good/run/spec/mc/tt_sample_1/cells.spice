@@ -1,0 +1,2 @@
+* The cells of bench mc
+* bias_gen

@@ -1,0 +1,2 @@
+* The cells of bench tc
+* canvell_core, extracted by Magic

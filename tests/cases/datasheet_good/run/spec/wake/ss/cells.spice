@@ -1,0 +1,2 @@
+* The cells of bench wake
+* canvell_core, extracted by Magic

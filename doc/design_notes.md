@@ -300,12 +300,22 @@ wake bench on patched copies, as named.
   off (`tests/faults/vbuf_output_three_units.patch`). It fails wake_us at tt and ss (the wake-up
   never ends within the first frame) and the model's wake-up row at tt and ss (29.6 and 37.3 us);
   the fitted slew falls from 0.12 to 0.031 V/us at tt.
+- **VBG jumps to 0.97 V as the bandgap powers down.** The datasheet's refresh plot shows VBG
+  rising for about 100 ns when bg_en falls at cycle 2 of the next frame, as the mirror gate is
+  pulled to VDDA. S1 has been open for two cycles by then and S3 holds MID, so HOLD and VREF do
+  not move (macro bench at tt). A change of the schedule that closed S1 later would carry it.
 - **A slow buffer lets S2 corrupt the wake sample.** In that fault VREF is still overshooting
   when S3 closes at wake cycle 18. MID follows VREF to 0.63 V, and S2, open, carries enough of
   it into HOLD to move HOLD by 5 mV before the first refresh mends it. With the design's buffer
   VREF has settled well before cycle 18 at every corner.
 
-## Sequencer flow
+## Sequencer bench and flow
+
+- **The planted logic fault gave no value instead of a failed row.** The logic bench's runner
+  exited 1 when a bench counted failures, and then printed the benches' `$fatal` lines, and
+  signoff took either as a run that could not finish. Fix: `tests/logic/run.py` exits 0
+  whenever it prints the total, keeps `$fatal` lines out of what it prints, and exits 2 only
+  when a bench cannot be built or run. pytest still fails on any count above zero.
 
 - **Yosys merges the enable flops with the state.** `running`, `bias_en` and `buf_en` have the
   same input and the same clear, so synthesis keeps one flop for the three. In the netlist the
