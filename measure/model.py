@@ -14,7 +14,7 @@ from .wrdata import read_signal
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = ("model/model_tb.sv", "model/canvell_model.sv", "rtl/canvell_seq.sv")
 BLOCK_DECKS = {"start": "model/blocks/start.sp", "buffer": "model/blocks/buffer.sp",
-               "leak": "model/blocks/leak.sp"}
+               "leak": "model/blocks/leak.sp", "hold": "model/blocks/hold.sp"}
 WAKE_DECK = "benches/wake.sp"
 
 # BLOCK RUN TIMES (s), AS IN THE DECKS
@@ -33,6 +33,8 @@ FINAL_WINDOW = 2e-6
 SLEW_LOW, SLEW_HIGH = 0.2, 0.6
 JUNCTION_SPAN_C = 43.0
 LEAK_TEMPERATURES = (27, 70)
+HOLD_CURRENT = 10e-9
+HOLD_CHARGE = (10e-6, 30e-6)  # the current step into HOLD, as in the deck
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -181,6 +183,17 @@ def fit_leak(log):
             "leak_gidl_fa": float(np.mean(gidl)) * 1e15}
 
 
+def fit_hold(path):
+    time, hold = read_signal(path, "v(hold)")
+    start, end = HOLD_CHARGE
+    margin = 1e-6
+    before = float(np.interp(start - margin, time, hold))
+    after = float(np.interp(end + margin, time, hold))
+    if not after - before > 10e-3:
+        raise ValueError(f"HOLD rose by {(after - before) * 1e3:.3g} mV under the current step, not charged")
+    return {"hold_cap_pf": HOLD_CURRENT * (end - start) / (after - before) * 1e12}
+
+
 # DECKS
 def expand(path, root, drop, seen=()):
     """A deck's lines with the project's includes inlined and the subcircuits in drop left out."""
@@ -296,6 +309,8 @@ def fit(folder, header, netlist):
     run_deck("buffer", BLOCK_DECKS["buffer"], folder, header, netlist)
     parameters.update(fit_buffer(folder / "buffer.dat"))
     parameters.update(fit_leak(run_deck("leak", BLOCK_DECKS["leak"], folder, header, netlist)))
+    run_deck("hold", BLOCK_DECKS["hold"], folder, header, netlist)
+    parameters.update(fit_hold(folder / "hold.dat"))
     return parameters
 
 

@@ -181,3 +181,19 @@ def test_wake_that_never_settles_gives_the_wait_to_the_refresh(tmp_path):
     refresh_start = frame.cycle0 + bench.BANDGAP_ON_CYCLE * bench.CYCLE
     assert frame.wake_time(vref) == pytest.approx(refresh_start - frame.release)
     assert frame.wake_settled == 0
+
+
+def test_hold_fit_gives_back_capacitance(tmp_path):
+    time = np.linspace(0, 40e-6, 4001)
+    charge = np.clip(time - 10e-6, 0, 20e-6) * 10e-9
+    path = tmp_path / "hold.dat"
+    write_record(path, time, {"v(hold)": 0.5 + charge / 4.2e-12})
+    assert model.fit_hold(path)["hold_cap_pf"] == pytest.approx(4.2, rel=0.01)
+
+
+def test_hold_that_does_not_charge_fails(tmp_path):
+    time = np.linspace(0, 40e-6, 401)
+    path = tmp_path / "hold.dat"
+    write_record(path, time, {"v(hold)": np.full_like(time, 0.5)})
+    with pytest.raises(ValueError, match="not charged"):
+        model.fit_hold(path)
