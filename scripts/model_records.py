@@ -217,21 +217,23 @@ def main():
         "## Fit and cold wake-up",
         "",
         "| corner | model wake-up (us) | transistor wake-up (us) | difference (%) | VBG (V) | R4 Cs (us) "
-        "| buffer slew (V/us) | sampled noise (uV rms) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Cs (pF) | buffer slew (V/us) | sampled noise (uV rms) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         fit, printed = fits[corner], benches[corner]
         lines.append(f"| {corner} | {printed['wake_us']:.2f} | {printed['transistor_wake_us']:.2f} | "
                      f"{printed['agree_pct']:.1f} | {fit['vbg_v']:.4f} | {fit['track_tau_us']:.3f} | "
-                     f"{fit['buf_slew_v_per_us']:.3f} | {noise[corner]:.0f} |")
+                     f"{fit['hold_cap_pf']:.2f} | {fit['buf_slew_v_per_us']:.3f} | {noise[corner]:.0f} |")
     lines += [
         "",
         f"## Hold over {FRAMES} frames",
         "",
         "Droop is VREF's change over each hold, from 5 us after S2 opens to 20 us before the next",
         "sample. The refresh step is VREF 5 us after a refresh against the end of the hold before it.",
-        "The spread is the largest minus the smallest held VREF over the record. The noise step is off.",
+        "The spread is the largest minus the smallest held VREF over the record. The noise step is off,",
+        "so every frame repeats the first: each refresh undoes exactly the droop before it, and the",
+        "spread is one frame's droop. A droop that grew from frame to frame would show here.",
         "",
         "| corner | temperature (C) | worst droop a frame (uV) | mean droop a frame (uV) | worst refresh step (uV) "
         "| spread of VREF (uV) |",
