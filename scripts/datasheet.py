@@ -654,8 +654,38 @@ def corner_table(corners):
     return "\n".join(lines)
 
 
+def load_core(run):
+    """The drawn core's own sign-off run beside the macro's, or None when it is not there."""
+    if not (run / "report.json").is_file():
+        return None
+    report = load_report(run)
+    values = run / "spec" / "values.csv"
+    if not values.is_file():
+        raise DatasheetError(f"{values}: missing")
+    with values.open(newline="") as file:
+        rows = [row for row in csv.DictReader(file) if row.get("row") == "core_vbg"]
+    if not rows:
+        raise DatasheetError(f"{values}: no core_vbg row")
+    try:
+        figures = [(row["where"], float(row["value"])) for row in rows]
+    except (KeyError, ValueError):
+        raise DatasheetError(f"{values}: a core_vbg value is not a number") from None
+    return {"report": report, "vbg": figures}
+
+
+def core_summary(core):
+    if core is None:
+        return "The drawn core's own sign-off run (`signoff run signoff/canvell_core.toml`) is not run."
+    checks = ", ".join(sorted(name for name, check in core["report"]["checks"].items()
+                              if isinstance(check, dict) and check.get("status") == "pass"))
+    vbg = ", ".join(f"{value:.4f} V at {where}" for where, value in core["vbg"])
+    return (f"`signoff run signoff/canvell_core.toml` of {core['report']['written']} ends SIGNOFF "
+            f"{core['report']['verdict']}, with {checks or 'no check'} passed. VBG of the core alone in its "
+            f"tracking state is {vbg} (extracted).")
+
+
 def write_datasheet(path, parts):
-    (run, report, corners, judged, bounds, capacitance, model, readme, plots, layout, pending) = parts
+    (run, report, corners, judged, bounds, capacitance, model, readme, plots, layout, pending, core) = parts
     supplies = [corner["vdd"] for corner in corners.values()]
     temperatures = [corner["temp"] for corner in corners.values()]
     checks = ", ".join(f"the {name} checks ({check.get('status', 'no status')})"
@@ -764,6 +794,7 @@ def write_datasheet(path, parts):
     out += ["## Layout", "",
             "The layout core holds bgr_core, bgr_opamp, bgr_startup, tswitch and hold_cap, placed and wired as "
             "one cell, `canvell_core`.", "",
+            core_summary(core), "",
             f"![canvell_core layout]({os.path.relpath(layout, path.parent)})", "",
             "## Open items", "",
             "The pending list reads:", "",
@@ -817,11 +848,13 @@ def make(args):
         ("refresh", "The first refresh at tt from the macro bench: VBG, MID, HOLD and VREF, and the "
                     "sequencer's phases."),
         ("mismatch", "VREF over the fixed mismatch seeds of the mc bench."),
-        ("hold", "VREF at each frame end over a long hold at 70 C, from the model." if model is not None
+        ("hold", "Held VREF over 200 frames at 70 C from the model: the first four holds, and the end of "
+                 "every hold." if model is not None
          else "The hold over 200 frames at 70 C from the model is not run."),
     ]
+    core = load_core(run.parent / "canvell_core")
     write_datasheet(out / "datasheet.md", (run, report, corners, judged, bounds, capacitance, model, readme,
-                                           plots, layout, pending))
+                                           plots, layout, pending, core))
     rewrite_readme(readme_path, table)
 
 

@@ -44,6 +44,7 @@ def test_good_run_gives_every_row(tmp_path):
     # 72 fA for 256 us onto four 1 pF units
     assert "| tt, 70 C | 0.073 (extracted) | -72 (schematic) | 67 (schematic) | 4.608 |" in text
     assert "> | tt | 10 | 0.002 |" in text
+    assert "(`signoff run signoff/canvell_core.toml`) is not run." in text
 
 
 def test_plots_are_small_pngs(tmp_path):
@@ -158,3 +159,16 @@ def test_project_readme_holds_pins_and_result_markers():
     datasheet.check_markers(ROOT / "README.md", text)
     assert "| VREF | output |" in datasheet.readme_pins(text)
     assert datasheet.hold_capacitance(ROOT / datasheet.HOLD_CAP) == pytest.approx(4e-12, rel=1e-3)
+
+
+def test_core_run_beside_the_macro_is_quoted(tmp_path):
+    run = copy_run(tmp_path)
+    core = tmp_path / "canvell_core"
+    (core / "spec").mkdir(parents=True)
+    (core / "report.json").write_text('{"verdict": "PASS", "figures": {}, '
+                                      '"checks": {"drc": {"status": "pass"}, "lvs": {"status": "pass"}}}')
+    (core / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ncore_vbg,tt,0.600094,V,layout\n")
+    assert write(tmp_path, run, model=CASES / "datasheet_model") == 0
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "ends SIGNOFF PASS, with drc, lvs passed" in text
+    assert "0.6001 V at tt (extracted)" in text
