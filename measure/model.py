@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, figures
-from .powerup import absolute_includes, environment, simulate, split_deck
+from .powerup import environment, simulate, split_deck
 from .wrdata import read_signal
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,8 +21,6 @@ WAKE_DECK = "benches/wake.sp"
 COLD_END = 20e-6
 RESTART = 26e-6
 TIE_OPEN = 44e-6
-BUFFER_STEP = 20e-6
-BUFFER_STEP_V = 0.6
 
 # SETTLING FITS
 # A first-order time constant is fitted from a tenth of the step to the wake-up's 1 mV band,
@@ -31,7 +29,6 @@ TAIL_UPPER = 0.1
 TAIL_BAND = 1e-3
 FINAL_WINDOW = 2e-6
 SLEW_LOW, SLEW_HIGH = 0.2, 0.6
-JUNCTION_SPAN_C = 43.0
 LEAK_TEMPERATURES = (27, 70)
 HOLD_CURRENT = 10e-9
 HOLD_CHARGE = (10e-6, 30e-6)  # the current step into HOLD, as in the deck

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import bench, figures  # noqa: E402
+from measure import figures  # noqa: E402
 from measure.model import MODEL_SOURCES  # noqa: E402
 from measure.wrdata import read_signal  # noqa: E402
 
