@@ -39,7 +39,7 @@ module macro_tb;
     if (failures <= MessageLimit) $display("%0.1f ns: %s: %s", $realtime, run_case, message);
   endtask
 
-  `include "cycle_table.svh"
+  `include "sequencer_bench.svh"
 
   // HELD VREF
   // The held value is read in the first run, after its first refresh. READY samples
@@ -135,21 +135,7 @@ module macro_tb;
       fail($sformatf("wake cycle %0d: bg_en fell before phi_tie had closed", at));
   endtask
 
-  // S3 must never overlap S1 or S2, at any instant
-  always @(outputs) begin
-    if (dut.phi_tie === 1'b1 && (dut.phi_out === 1'b1 || dut.phi_in === 1'b1))
-      fail("phi_tie overlaps phi_out or phi_in");
-  end
-
   // STIMULUS
-  // PD is set in the NBA region, so that at power-up the flops see the edge after
-  // every process has started waiting on it.
-  task automatic wake_from_reset();
-    pd <= 1'b1;
-    repeat (2) @(posedge clk);
-    #10 pd = 1'b0;
-  endtask
-
   int pulse_runs = 0;
   int restarts = 0;
   int ignored = 0;

@@ -29,7 +29,7 @@ module seq_tb;
     if (failures <= MessageLimit) $display("%0.1f ns: %s", $realtime, message);
   endtask
 
-  `include "cycle_table.svh"
+  `include "sequencer_bench.svh"
 
   // PD pulse or output clear window
   bit window = 1'b0;
@@ -89,21 +89,7 @@ module seq_tb;
       fail("a phase switch closed on a bandgap that is off");
   endtask
 
-  // S3 must never overlap S1 or S2, at any instant
-  always @(outputs) begin
-    if (phi_tie === 1'b1 && (phi_out === 1'b1 || phi_in === 1'b1))
-      fail("phi_tie overlaps phi_out or phi_in");
-  end
-
   // STIMULUS
-  // PD is set in the NBA region, so that at power-up the flops see the edge after
-  // every process has started waiting on it.
-  task automatic wake_from_reset();
-    pd <= 1'b1;
-    repeat (2) @(posedge clk);
-    #10 pd = 1'b0;
-  endtask
-
   task automatic pulse_run(input int at_cycle, input realtime offset, input realtime width);
     int guard;
     wake_from_reset();

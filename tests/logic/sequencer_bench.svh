@@ -34,3 +34,20 @@ function automatic logic [6:0] table_row(input int wake_cycle);
   end
   return {1'b1, 1'b1, bandgap, outer, inner, tie, n >= 17};
 endfunction
+
+// PHASE OVERLAP
+// S3 must never overlap S1 or S2, at any instant. Bit positions in outputs: 3 phi_out,
+// 2 phi_in, 1 phi_tie.
+always @(outputs) begin
+  if (outputs[1] === 1'b1 && (outputs[3] === 1'b1 || outputs[2] === 1'b1))
+    fail("phi_tie overlaps phi_out or phi_in");
+end
+
+// WAKE-UP FROM RESET
+// PD is set in the NBA region, so that at power-up the flops see the edge after every
+// process has started waiting on it.
+task automatic wake_from_reset();
+  pd <= 1'b1;
+  repeat (2) @(posedge clk);
+  #10 pd = 1'b0;
+endtask
