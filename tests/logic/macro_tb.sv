@@ -141,16 +141,8 @@ module macro_tb;
   int ignored = 0;
 
   task automatic pulse_run(input int at_cycle, input realtime width);
-    int guard;
     run_case = $sformatf("PD pulse of %0.1f ns at wake cycle %0d", width, at_cycle);
-    wake_from_reset();
-    guard = 0;
-    do begin
-      @(posedge clk);
-      #1 guard++;
-    end while (wake_edges - SyncEdges != at_cycle && guard < 2 * FrameCycles);
-    if (guard >= 2 * FrameCycles) fail("wake cycle never reached");
-
+    wake_to_cycle(at_cycle);
     #(PulseOffset - 1.0);
     old_edges = wake_edges;
     match_old = 1'b1;

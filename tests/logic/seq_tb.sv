@@ -91,14 +91,7 @@ module seq_tb;
 
   // STIMULUS
   task automatic pulse_run(input int at_cycle, input realtime offset, input realtime width);
-    int guard;
-    wake_from_reset();
-    guard = 0;
-    do begin
-      @(posedge clk);
-      #1 guard++;
-    end while (wake_edges - SyncEdges != at_cycle && guard < 2 * FrameCycles);
-
+    wake_to_cycle(at_cycle);
     #(offset - 1.0);
     old_edges = wake_edges;
     match_old = 1'b1;
@@ -124,14 +117,7 @@ module seq_tb;
   int clear_runs = 0;
 
   task automatic clear_run(input int at_cycle, input realtime offset, input realtime width);
-    int guard;
-    wake_from_reset();
-    guard = 0;
-    do begin
-      @(posedge clk);
-      #1 guard++;
-    end while (wake_edges - SyncEdges != at_cycle && guard < 2 * FrameCycles);
-
+    wake_to_cycle(at_cycle);
     #(offset - 1.0);
     match_new = 1'b1;
     window = 1'b1;

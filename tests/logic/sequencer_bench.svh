@@ -51,3 +51,15 @@ task automatic wake_from_reset();
   repeat (2) @(posedge clk);
   #10 pd = 1'b0;
 endtask
+
+// Wake from reset and stop just after the rising edge that starts a wake cycle
+task automatic wake_to_cycle(input int at_cycle);
+  int guard;
+  wake_from_reset();
+  guard = 0;
+  do begin
+    @(posedge clk);
+    #1 guard++;
+  end while (wake_edges - SyncEdges != at_cycle && guard < 2 * FrameCycles);
+  if (guard >= 2 * FrameCycles) fail($sformatf("wake cycle %0d never reached", at_cycle));
+endtask
