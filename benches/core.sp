@@ -14,8 +14,8 @@ rddd_host vddd_host VDDD 10
 * bias_en, bg_en, phi_out and phi_in rise at 1 us from the sequencer's output cells,
 * phi_tie stays low
 vtrack track_l 0 pwl(0 0 1u 0 1.002u {vddd})
-xio VDDD 0 track_l track_l track_l track_l track_l 0 track_l
-+ bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
+xio VDDD 0 track_l track_l track_l track_l track_l track_l 0 track_l
++ bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie ready seq_outputs
 
 * BIAS
 * 100 nA as from bias_gen's PMOS mirror, switched on with the enables, with the
@@ -25,7 +25,7 @@ rbias_source VDDA ibias 500meg
 cbias_wire ibias 0 5f
 
 * CORE AND LOAD
-xdut VDDA 0 bg_en ibias phi_out phi_in phi_tie vbg mid hold vref canvell_core
+xdut VDDA 0 bg_en ibias phi_fast phi_out phi_in phi_tie vbg mid hold vref canvell_core
 cload vref 0 10p
 
 .control

@@ -9,9 +9,9 @@ canvell leak: current into HOLD by device, with HOLD held at 0.6 V in the hold s
 * The macro on its leaf schematics, with zero-volt ammeters between HOLD and the core
 * (S2 and the hold capacitor) and between HOLD and the buffer's input. The junctions
 * are read inside xswitch, so this bench stays on the leaf schematics.
-.subckt leak_macro VDDA VSS bias_en buf_en bg_en phi_out phi_in phi_tie vref hold
+.subckt leak_macro VDDA VSS bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie vref hold
 xbias VDDA VSS bias_en ibias_buf ibias_amp bias_gen
-xcore VDDA VSS bg_en ibias_amp phi_out phi_in phi_tie vbg mid hold_core vref gate a b canvell_core_leaves
+xcore VDDA VSS bg_en ibias_amp phi_fast phi_out phi_in phi_tie vbg mid hold_core vref gate a b canvell_core_leaves
 xbuf VDDA VSS buf_en ibias_buf hold_gate vref vref vbuf
 vcore_meter hold hold_core 0
 vgate_meter hold hold_gate 0
@@ -26,11 +26,11 @@ rddd_host vddd_host VDDD 10
 * ENABLES AS IN HOLD
 * Bias and buffer on and S3 closed from 1 us, the bandgap off, S1 and S2 open
 ven on_l 0 pwl(0 0 1u 0 1.002u {vddd})
-xio VDDD 0 on_l on_l 0 0 0 on_l 0
-+ bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
+xio VDDD 0 on_l on_l 0 0 0 0 on_l 0
++ bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie ready seq_outputs
 
 * MACRO, LOAD AND HOLD SOURCE
-xdut VDDA 0 bias_en buf_en bg_en phi_out phi_in phi_tie vref hold leak_macro
+xdut VDDA 0 bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie vref hold leak_macro
 cload vref 0 10p
 vhold_src hold_src 0 pwl(0 0 0.5u 0.6)
 rhold_src hold_src hold 10k

@@ -36,17 +36,17 @@ cpd_pin pd 0 5f
 * transistor output cells, so no bridge drives an analog input.
 aseq_in [clk pd] [clk_d pd_d] seq_in
 .model seq_in adc_bridge(in_low={0.45*supply_d} in_high={0.55*supply_d} rise_delay=50p fall_delay=50p)
-aseq [clk_d pd_d] [bias_en_d buf_en_d bg_en_d phi_out_d phi_in_d phi_tie_d ready_d] seq
+aseq [clk_d pd_d] [bias_en_d buf_en_d bg_en_d phi_fast_d phi_out_d phi_in_d phi_tie_d ready_d] seq
 .model seq d_cosim(simulation="$ROOT/build/cosim/canvell_seq_cosim.so" delay=500p)
-aseq_out [bias_en_d buf_en_d bg_en_d phi_out_d phi_in_d phi_tie_d ready_d]
-+ [bias_en_l buf_en_l bg_en_l phi_out_l phi_in_l phi_tie_l ready_l] seq_out
+aseq_out [bias_en_d buf_en_d bg_en_d phi_fast_d phi_out_d phi_in_d phi_tie_d ready_d]
++ [bias_en_l buf_en_l bg_en_l phi_fast_l phi_out_l phi_in_l phi_tie_l ready_l] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={supply_d} out_undef={0.5*supply_d} input_load=1e-15 t_rise=200p t_fall=200p)
-xio VDDD 0 bias_en_l buf_en_l bg_en_l phi_out_l phi_in_l phi_tie_l ready_l
-+ bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
+xio VDDD 0 bias_en_l buf_en_l bg_en_l phi_fast_l phi_out_l phi_in_l phi_tie_l ready_l
++ bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie ready seq_outputs
 cready ready 0 20f
 
 * MACRO AND LOAD
-xdut VDDA 0 bias_en buf_en bg_en phi_out phi_in phi_tie vref canvell_analog
+xdut VDDA 0 bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie vref canvell_analog
 cload vref 0 10p
 
 * HOLD DISTURBANCE

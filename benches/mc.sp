@@ -1,6 +1,6 @@
 canvell mc: VREF in static tracking on the leaf schematics, one mismatch sample a run
 .include benches/static_tb.spice
-xdut VDDA 0 bias_en buf_en bg_en phi_out phi_in phi_tie vref gate a b canvell_analog_leaves
+xdut VDDA 0 bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie vref gate a b canvell_analog_leaves
 
 .control
 set num_threads=1

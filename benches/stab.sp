@@ -15,8 +15,8 @@ rddd_host vddd_host VDDD 10
 * TRACKING STATE
 * Every block starts from off at 1 us in the power-up run
 vhigh logic_high 0 dc {vddd} pwl(0 0 1u 0 1.002u {vddd})
-xio VDDD 0 logic_high logic_high logic_high logic_high logic_high 0 logic_high
-+ bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
+xio VDDD 0 logic_high logic_high logic_high logic_high logic_high logic_high 0 logic_high
++ bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie ready seq_outputs
 
 * BANDGAP
 * The loop is opened between the op-amp output and the mirror gates. A zero-volt
@@ -33,7 +33,7 @@ cwire_vbg vbg 0 5f
 
 * BIAS, SWITCH AND HOLD
 xbias VDDA 0 bias_en ibias_buf ibias_amp bias_gen
-xswitch VDDA 0 phi_out phi_in phi_tie vbg mid hold vref tswitch
+xswitch VDDA 0 phi_fast phi_out phi_in phi_tie vbg mid hold vref tswitch
 xhold hold 0 hold_cap
 
 * BUFFER

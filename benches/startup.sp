@@ -23,8 +23,8 @@ vbg_en bg_en_l 0 pwl(0 0 1u 0 1.002u {vddd} {bandgap_off} {vddd} {bandgap_off + 
 vphi_in phi_in_l 0 pwl(0 0 1u 0 1.002u {vddd} 25u {vddd} 25.002u 0)
 vphi_out phi_out_l 0 pwl(0 0 1u 0 1.002u {vddd} 26u {vddd} 26.002u 0)
 vphi_tie phi_tie_l 0 pwl(0 0 27u 0 27.002u {vddd})
-xio VDDD 0 bias_en_l bias_en_l bg_en_l phi_out_l phi_in_l phi_tie_l 0
-+ bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
+xio VDDD 0 bias_en_l bias_en_l bg_en_l phi_out_l phi_out_l phi_in_l phi_tie_l 0
++ bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie ready seq_outputs
 
 * BIAS WITH ITS LOADS
 * Zero-volt ammeters between the bias outputs and their loads
@@ -33,7 +33,7 @@ vamp_meter ibias_amp ibias_amp_load 0
 vbuf_meter ibias_buf_load ibias_buf 0
 
 * CORE AND BUFFER ON THEIR LEAF SCHEMATICS
-xcore VDDA 0 bg_en ibias_amp_load phi_out phi_in phi_tie vbg mid hold vref gate a b canvell_core_leaves
+xcore VDDA 0 bg_en ibias_amp_load phi_fast phi_out phi_in phi_tie vbg mid hold vref gate a b canvell_core_leaves
 xbuf VDDA 0 buf_en ibias_buf_load hold vref vref vbuf
 cload vref 0 10p
 cwire_gate gate 0 6f

@@ -20,8 +20,8 @@ rddd_host vddd_host VDDD 10
 * TRACKING STATE
 * Every block starts from off at 1 us, so the start-up circuits choose the state
 vtrack track_l 0 pwl(0 0 1u 0 1.002u {supply_d})
-xio VDDD 0 track_l track_l track_l track_l track_l 0 track_l
-+ bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
+xio VDDD 0 track_l track_l track_l track_l track_l track_l 0 track_l
++ bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie ready seq_outputs
 
 * LOAD
 * The deck instantiates the macro as xdut, on the drawn core or on the leaf schematics

@@ -1,6 +1,6 @@
 canvell tc: static tracking VREF from 0 to 70 C, resistor coefficient restored
 .include benches/static_tb.spice
-xdut VDDA 0 bias_en buf_en bg_en phi_out phi_in phi_tie vref canvell_analog
+xdut VDDA 0 bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie vref canvell_analog
 
 .control
 set num_threads=1

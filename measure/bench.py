@@ -9,8 +9,8 @@ from . import figures
 from .wrdata import read_complex, read_signal
 
 CYCLE = 1e-6
-WAKE_SAMPLE_CYCLE = 16     # phi_in falls at wake cycle 16
-IAVG_START_CYCLE = 20      # the current window holds exactly one refresh
+WAKE_SAMPLE_CYCLE = 23     # phi_in falls at wake cycle 23
+IAVG_START_CYCLE = 27      # after the wake sample's bg_en falls, so the window holds exactly one refresh
 BANDGAP_ON_CYCLE = 236     # end of the first hold's droop fit
 HELD_DELAY = 20e-6         # VREF read this long after S2 opens in the first refresh
 

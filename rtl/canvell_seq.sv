@@ -8,21 +8,25 @@ module canvell_seq (
   output logic bias_en,
   output logic buf_en,
   output logic bg_en,
-  output logic phi_out,  // S1, bandgap side
+  output logic phi_fast, // S1f, bypass of Rf
+  output logic phi_out,  // S1, bandgap side through Rf
   output logic phi_in,   // S2, hold side
   output logic phi_tie,  // S3, MID to VREF
   output logic ready
 );
 
   // SCHEDULE
-  // Cycle numbers within a frame. The wake sample only happens in the first frame.
-  localparam logic [7:0] WakeSampleEnd     = 8'd16;   // phi_in low
-  localparam logic [7:0] WakeReady         = 8'd17;   // phi_out low, ready high
-  localparam logic [7:0] WakeTie           = 8'd18;
-  localparam logic [7:0] WakeBandgapOff    = 8'd19;
+  // Cycle numbers within a frame. The wake sample only happens in the first frame. Each
+  // sample closes S1f for its fast part and opens it for the filtered tail through Rf.
+  localparam logic [7:0] WakeTail          = 8'd13;   // phi_fast low
+  localparam logic [7:0] WakeSampleEnd     = 8'd23;   // phi_in low
+  localparam logic [7:0] WakeReady         = 8'd24;   // phi_out low, ready high
+  localparam logic [7:0] WakeTie           = 8'd25;
+  localparam logic [7:0] WakeBandgapOff    = 8'd26;
   localparam logic [7:0] BandgapOn         = 8'd236;
-  localparam logic [7:0] TieOff            = 8'd248;
-  localparam logic [7:0] SampleStart       = 8'd249;
+  localparam logic [7:0] TieOff            = 8'd238;
+  localparam logic [7:0] SampleStart       = 8'd239;
+  localparam logic [7:0] RefreshTail       = 8'd245;  // phi_fast low
   localparam logic [7:0] SampleEnd         = 8'd255;  // phi_in low, then phi_out low at 0
   localparam logic [7:0] RefreshTie        = 8'd1;
   localparam logic [7:0] RefreshBandgapOff = 8'd2;
@@ -32,19 +36,21 @@ module canvell_seq (
     return at < WakeBandgapOff || at >= BandgapOn;
   endfunction
 
-  // Outputs at a cycle: bg_en, phi_out, phi_in, phi_tie, ready
-  function automatic logic [4:0] schedule(input logic [7:0] at, input logic past_wake);
-    logic outer, inner, tie;
+  // Outputs at a cycle: bg_en, phi_fast, phi_out, phi_in, phi_tie, ready
+  function automatic logic [5:0] schedule(input logic [7:0] at, input logic past_wake);
+    logic fast, outer, inner, tie;
     if (past_wake) begin
+      fast  = at >= SampleStart && at < RefreshTail;
       outer = at >= SampleStart;
       inner = at >= SampleStart && at < SampleEnd;
       tie   = at >= RefreshTie && at < TieOff;
     end else begin
+      fast  = at < WakeTail || (at >= SampleStart && at < RefreshTail);
       outer = at < WakeReady || at >= SampleStart;
       inner = at < WakeSampleEnd || (at >= SampleStart && at < SampleEnd);
       tie   = at >= WakeTie && at < TieOff;
     end
-    return {bandgap_due(at, past_wake), outer, inner, tie, past_wake || at >= WakeReady};
+    return {bandgap_due(at, past_wake), fast, outer, inner, tie, past_wake || at >= WakeReady};
   endfunction
 
   // STATE
@@ -96,27 +102,29 @@ module canvell_seq (
   // OUTPUT DECODE
   // Each output is a flop loaded with the decode of the next state, so no output
   // sees the counter's transitions.
-  logic bg_on, out_on, in_on, tie_on, ready_on;
+  logic bg_on, fast_on, out_on, in_on, tie_on, ready_on;
 
-  assign {bg_on, out_on, in_on, tie_on, ready_on} = schedule(cycle_next, steady_next);
+  assign {bg_on, fast_on, out_on, in_on, tie_on, ready_on} = schedule(cycle_next, steady_next);
 
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
-      bias_en <= 1'b0;
-      buf_en  <= 1'b0;
-      bg_en   <= 1'b0;
-      phi_out <= 1'b0;
-      phi_in  <= 1'b0;
-      phi_tie <= 1'b0;
-      ready   <= 1'b0;
+      bias_en  <= 1'b0;
+      buf_en   <= 1'b0;
+      bg_en    <= 1'b0;
+      phi_fast <= 1'b0;
+      phi_out  <= 1'b0;
+      phi_in   <= 1'b0;
+      phi_tie  <= 1'b0;
+      ready    <= 1'b0;
     end else begin
-      bias_en <= running_next;
-      buf_en  <= running_next;
-      bg_en   <= running_next && bg_on;
-      phi_out <= running_next && out_on;
-      phi_in  <= running_next && in_on;
-      phi_tie <= running_next && tie_on;
-      ready   <= running_next && ready_on;
+      bias_en  <= running_next;
+      buf_en   <= running_next;
+      bg_en    <= running_next && bg_on;
+      phi_fast <= running_next && fast_on;
+      phi_out  <= running_next && out_on;
+      phi_in   <= running_next && in_on;
+      phi_tie  <= running_next && tie_on;
+      ready    <= running_next && ready_on;
     end
   end
 

@@ -1,9 +1,9 @@
 * CANVELL ANALOG MACRO
 * Every analog block of the macro. The enables and phases come from the sequencer's
 * output cells on VDDD.
-.subckt canvell_analog VDDA VSS bias_en buf_en bg_en phi_out phi_in phi_tie vref
+.subckt canvell_analog VDDA VSS bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie vref
 xbias VDDA VSS bias_en ibias_buf ibias_amp bias_gen
-xcore VDDA VSS bg_en ibias_amp phi_out phi_in phi_tie vbg mid hold vref canvell_core
+xcore VDDA VSS bg_en ibias_amp phi_fast phi_out phi_in phi_tie vbg mid hold vref canvell_core
 
 * Unity follower: the inverting input is tied to VREF here, at the level above the leaf
 xbuf VDDA VSS buf_en ibias_buf hold vref vref vbuf
@@ -18,9 +18,9 @@ cwire_vref vref VSS 10f
 * LEAF SCHEMATICS
 * The same macro on the core's leaf schematics, with the core's estimated wire loads,
 * for the benches that stay on the schematic (mismatch, noise, start-up).
-.subckt canvell_analog_leaves VDDA VSS bias_en buf_en bg_en phi_out phi_in phi_tie vref gate a b
+.subckt canvell_analog_leaves VDDA VSS bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie vref gate a b
 xbias VDDA VSS bias_en ibias_buf ibias_amp bias_gen
-xcore VDDA VSS bg_en ibias_amp phi_out phi_in phi_tie vbg mid hold vref gate a b canvell_core_leaves
+xcore VDDA VSS bg_en ibias_amp phi_fast phi_out phi_in phi_tie vbg mid hold vref gate a b canvell_core_leaves
 xbuf VDDA VSS buf_en ibias_buf hold vref vref vbuf
 cwire_ibias_buf ibias_buf VSS 5f
 cwire_ibias_amp ibias_amp VSS 5f

@@ -3,11 +3,11 @@
 * the hold capacitor. canvell_core is the drawn cell. canvell_core_leaves holds the
 * same leaves with the bandgap's inner nets brought out, for benches that must reach
 * them on the leaf schematics.
-.subckt canvell_core VDDA VSS bg_en ibias phi_out phi_in phi_tie vbg mid hold vref
-xleaves VDDA VSS bg_en ibias phi_out phi_in phi_tie vbg mid hold vref gate a b canvell_core_leaves
+.subckt canvell_core VDDA VSS bg_en ibias phi_fast phi_out phi_in phi_tie vbg mid hold vref
+xleaves VDDA VSS bg_en ibias phi_fast phi_out phi_in phi_tie vbg mid hold vref gate a b canvell_core_leaves
 .ends canvell_core
 
-.subckt canvell_core_leaves VDDA VSS bg_en ibias phi_out phi_in phi_tie vbg mid hold vref gate a b
+.subckt canvell_core_leaves VDDA VSS bg_en ibias phi_fast phi_out phi_in phi_tie vbg mid hold vref gate a b
 
 * BANDGAP
 xcore VDDA VSS bg_en gate a b vbg bgr_core
@@ -16,6 +16,6 @@ xamp VDDA VSS bg_en ibias b a gate bgr_opamp
 xstart VDDA VSS bg_en a bgr_startup
 
 * SAMPLE AND HOLD
-xswitch VDDA VSS phi_out phi_in phi_tie vbg mid hold vref tswitch
+xswitch VDDA VSS phi_fast phi_out phi_in phi_tie vbg mid hold vref tswitch
 xhold hold VSS hold_cap
 .ends canvell_core_leaves

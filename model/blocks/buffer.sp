@@ -11,8 +11,8 @@ rddd_host vddd_host VDDD 10
 
 * ENABLES
 von on_l 0 pwl(0 0 1u 0 1.002u {vddd})
-xio VDDD 0 on_l on_l 0 0 0 0 0
-+ bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
+xio VDDD 0 on_l on_l 0 0 0 0 0 0
++ bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie ready seq_outputs
 
 * BIAS, BUFFER AND ITS INPUT STEP
 * HOLD steps from 0 to 0.6 V at 20 us, settled bias, as the wake-up's largest step

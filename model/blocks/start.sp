@@ -19,14 +19,14 @@ vbg_en bg_en_l 0 pwl(0 0 1u 0 1.002u {vddd} 20u {vddd} 20.002u 0 26u 0 26.002u {
 vphi_out phi_out_l 0 pwl(0 0 45u 0 45.002u {vddd} 66u {vddd} 66.002u 0)
 vphi_in phi_in_l 0 pwl(0 0 45u 0 45.002u {vddd} 65u {vddd} 65.002u 0)
 vphi_tie phi_tie_l 0 pwl(0 0 1u 0 1.002u {vddd} 44u {vddd} 44.002u 0 67u 0 67.002u {vddd})
-xio VDDD 0 on_l on_l bg_en_l phi_out_l phi_in_l phi_tie_l 0
-+ bias_en buf_en bg_en phi_out phi_in phi_tie ready seq_outputs
+xio VDDD 0 on_l on_l bg_en_l phi_out_l phi_out_l phi_in_l phi_tie_l 0
++ bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie ready seq_outputs
 
 * BLOCKS
 * As wired in the macro, with an ammeter on the op-amp's bias
 xbias VDDA 0 bias_en ibias_buf ibias_amp bias_gen
 vamp_meter ibias_amp ibias_amp_load 0
-xcore VDDA 0 bg_en ibias_amp_load phi_out phi_in phi_tie vbg mid hold vref canvell_core
+xcore VDDA 0 bg_en ibias_amp_load phi_fast phi_out phi_in phi_tie vbg mid hold vref canvell_core
 xbuf VDDA 0 buf_en ibias_buf hold vref vref vbuf
 cload vref 0 10p
 cwire_ibias_buf ibias_buf 0 5f
