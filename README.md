@@ -10,16 +10,19 @@ from 0 to 70 C.
 
 ```
  PD, CLK --> canvell_seq (SystemVerilog on VDDD)
-                 | bias_en  buf_en  bg_en  phi_out  phi_in  phi_tie  ready
+                 | bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie ready
                  v
- bias_gen --ibias--> bgr_opamp <--> bgr_core --VBG--S1--MID--S2--HOLD--+--> vbuf --+--> VREF (10 pF)
-    |                    ^                             |               |           |
-    |                bgr_startup                       +-----S3 (tie)--|-----------+
-    +--ibias-------------------------------------------------------> vbuf    hold_cap 4 pF
+ bias_gen --ibias--> bgr_opamp <--> bgr_core --VBG--+--Rf--S1--+--MID--S2--HOLD--+--> vbuf --+--> VREF
+    |                    ^                          |          |         |       |           |   (10 pF)
+    |                bgr_startup                    +---S1f----+         +--S3---|-----------+
+    |                                                (bypass)                    hold_cap 4 pF
+    +--ibias------------------------------------------------------------> vbuf
 ```
 
-In hold, S1 and S2 are open and S3 ties MID to VREF, so S2 sees only the buffer's offset and
-barely leaks.
+Each sample starts on the fast path through S1f and ends with a filtered tail through Rf
+(442 kohm of res_xhigh_po), which narrows the noise bandwidth of the held value. In hold, S1,
+S1f and S2 are open and S3 ties MID to VREF, so S2 sees only the buffer's offset and barely
+leaks.
 
 ## Pins
 
@@ -31,7 +34,7 @@ barely leaks.
 | CLK | input | 1 MHz clock from the host, VDDD levels |
 | PD | input | power-down, active high, asynchronous; held high by the host until VDDA and VDDD are in range |
 | VREF | output | 0.600 V into 10 pF |
-| READY | output | low in power-down, high from wake cycle 17 |
+| READY | output | low in power-down, high from wake cycle 24, after the wake sample |
 
 The enables reach PMOS devices on VDDA without level shifters. With VDDD 0.36 V below VDDA (the
 whole of both ranges) at ff and 70 C, those devices leak 4 to 5 nA each instead of picoamperes,
@@ -144,7 +147,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `flow/` | the OpenROAD flow's design configuration, constraints and run script for the sequencer |
 | `benches/` | ngspice decks, one a bench |
 | `measure/` | the numpy measurements that turn bench records into figures, the power-up runner of the stab and noise benches, the model's fit and the flow's report reader |
-| `scripts/` | the cosim build, the patched runs, the crossing runs, the layout picture, the model's records and the datasheet |
+| `scripts/` | the cosim build, the crossing runs, the layout picture, the model's records and the datasheet |
 | `crossings/` | the configuration of the crossing runs, kept out of `signoff/` because CI runs every configuration there |
 | `tests/` | pytest, the Icarus testbenches, test inputs in `tests/cases/`, test patches in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
