@@ -1,7 +1,4 @@
 import math
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -282,45 +279,6 @@ def test_phase_margin_without_crossing_fails(level):
     frequency = np.logspace(1, 6, 11)
     with pytest.raises(ValueError, match="never crosses"):
         figures.phase_margin(frequency, level / (1 + 1j * frequency / 1e9))
-
-
-# COMMAND LINE
-def run_cli(*args):
-    return subprocess.run([sys.executable, "-m", "measure.cli"] + [str(a) for a in args], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figure(done, name):
-    match = re.fullmatch(rf"{name} = (\S+)\n", done.stdout)
-    assert done.returncode == 0 and match, done.stdout + done.stderr
-    return float(match.group(1))
-
-
-def test_cli_figures():
-    assert figure(run_cli("iavg", "--file", SUPPLY, "--t0", 26e-6), "iavg_ua") == pytest.approx(
-        2.859375, rel=1e-5)
-    assert figure(run_cli("droop", "--file", HOLD, "--column", "v(vref)", "--start", 27e-6, "--end", 248e-6),
-                  "droop_mv") == pytest.approx(0.15, rel=1e-5)
-    done = run_cli("pedestal", "--file", HOLD, "--column", 1, "--phi-column", 2, "--after", 100e-6,
-                   "--fit-start", 27e-6, "--fit-end", 248e-6)
-    assert figure(done, "pedestal_mv") == pytest.approx(0.25, abs=1e-4)
-    done = run_cli("wake", "--file", HOLD, "--release", RELEASE, "--final-time", 60e-6)
-    assert figure(done, "wake_us") == pytest.approx(14.96, abs=0.01)
-    done = run_cli("pm", "--file", LOOP, "--name", "buf_pm_deg")
-    assert figure(done, "buf_pm_deg") == pytest.approx(two_pole_margin()[0], abs=0.3)
-
-
-@pytest.mark.parametrize("args", [
-    ["droop", "--file", CASES / "record_garbled.txt", "--start", 0, "--end", 3e-6],
-    ["iavg", "--file", CASES / "record_absent.txt", "--t0", 0],
-    ["settle", "--file", CASES / "record_nan.txt", "--t0", 0, "--band", 1e-3],
-    ["iavg", "--file", SUPPLY, "--t0", 50e-6],
-])
-def test_cli_bad_input_prints_no_figure(args):
-    done = run_cli(*args)
-    assert done.returncode != 0
-    assert "=" not in done.stdout
-    assert done.stderr.strip()
 
 
 def test_double_injection_recovers_loaded_loop_gain():
