@@ -65,11 +65,6 @@ def droop_slope(time, voltage, start, end):
     return float(np.sum(weights * (t_window - t_mean) * (v_window - v_mean)) / spread)
 
 
-def droop(time, voltage, start, end, span=FRAME):
-    """Fitted change in V of voltage over span, from its slope over [start, end]."""
-    return droop_slope(time, voltage, start, end) * span
-
-
 def falling_edge(time, signal, after=None):
     """Time at which signal first falls through half its high level after 'after'."""
     return _edge(time, signal, after, falling=True)
@@ -156,14 +151,6 @@ def overshoot(time, values, t_edge, t_end=None):
     if not final > 0:
         raise ValueError("final value is not positive")
     return float(max(np.max(v_window) - final, 0.0) / final)
-
-
-def wake_time(time, vref, t_release, t_final, band=1e-3):
-    """Time from PD release until vref enters and stays within band of its value at t_final."""
-    time, vref = _check_record(time, vref)
-    _check_window(time, t_release, t_final)
-    final = float(np.interp(t_final, time, vref))
-    return settle_time(time, vref, t_release, band, final=final, t_end=t_final)
 
 
 # TEMPERATURE COEFFICIENT

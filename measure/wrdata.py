@@ -58,15 +58,15 @@ def _scale_columns(table, group):
     return False
 
 
-def _check_scale(path, scale, increasing):
+def _check_scale(path, scale):
     if len(scale) < 2:
         raise ValueError(f"{path}: record has fewer than two points")
-    if increasing and np.any(np.diff(scale) <= 0):
+    if np.any(np.diff(scale) <= 0):
         where = int(np.argmax(np.diff(scale) <= 0))
         raise ValueError(f"{path}: scale does not increase after {scale[where]:.6g}")
 
 
-def read_signal(path, column=1, increasing=True):
+def read_signal(path, column=1):
     """Return (scale, values) of real vector number column (1 = first after the scale).
 
     Both layouts of wrdata are read: a scale before every vector, or one scale
@@ -78,7 +78,7 @@ def read_signal(path, column=1, increasing=True):
     starts = list(range(1, width, 2)) if paired else list(range(1, width))
     value_column = starts[_vector_index(path, names, column, starts)]
     scale = table[:, value_column - 1] if paired else table[:, 0]
-    _check_scale(path, scale, increasing)
+    _check_scale(path, scale)
     return scale, table[:, value_column]
 
 
@@ -92,7 +92,7 @@ def read_complex(path, column=1):
     starts = list(range(1, width, 3)) if paired else list(range(1, width, 2))
     real_column = starts[_vector_index(path, names, column, starts)]
     frequency = table[:, real_column - 1] if paired else table[:, 0]
-    _check_scale(path, frequency, True)
+    _check_scale(path, frequency)
     return frequency, table[:, real_column] + 1j * table[:, real_column + 1]
 
 

@@ -23,11 +23,11 @@ def window(time, start, end):
     return np.where((time >= start) & (time < end), HIGH, 0.0)
 
 
-def cold_wake(refresh_cycle=249):
-    time = np.arange(0, 29201) * 0.01e-6
+def cold_wake(refresh_cycle=239):
+    time = np.arange(0, 30001) * 0.01e-6
     pd = np.where(time < RELEASE, HIGH, 0.0)
-    phi_in = window(time, CYCLE0, CYCLE0 + 16 * CYCLE) + window(time, CYCLE0 + refresh_cycle * CYCLE,
-                                                                 CYCLE0 + (refresh_cycle + 6) * CYCLE)
+    phi_in = window(time, CYCLE0, CYCLE0 + bench.WAKE_SAMPLE_CYCLE * CYCLE) + window(
+        time, CYCLE0 + refresh_cycle * CYCLE, CYCLE0 + (refresh_cycle + 16) * CYCLE)
     return time, pd, phi_in
 
 
@@ -53,7 +53,7 @@ def test_frame_reads_the_sequencer_events(tmp_path):
 
 
 def test_frame_rejects_a_refresh_out_of_place(tmp_path):
-    time, pd, phi_in = cold_wake(refresh_cycle=239)
+    time, pd, phi_in = cold_wake(refresh_cycle=229)
     write_record(tmp_path / "wake.dat", time, {"v(pd)": pd, "v(phi_in)": phi_in})
     with pytest.raises(ValueError, match="first refresh sample"):
         bench.Frame(tmp_path / "wake.dat")
@@ -62,13 +62,13 @@ def test_frame_rejects_a_refresh_out_of_place(tmp_path):
 # MACRO
 def test_macro_figures_from_a_known_record(run_folder, capsys):
     time, pd, phi_in = cold_wake()
-    wake_sample = CYCLE0 + 16 * CYCLE
+    wake_sample = CYCLE0 + bench.WAKE_SAMPLE_CYCLE * CYCLE
     refresh_sample = CYCLE0 + 255 * CYCLE
     slope = -0.1e-3 / 256e-6
     vref = np.where(time < wake_sample, 0.6005, 0.6003 + slope * (time - wake_sample))
     vref = np.where(time >= refresh_sample, 0.6010 - 0.2e-3 + slope * (time - refresh_sample), vref)
     live = 0.6010
-    vref = np.where((time >= CYCLE0 + 236 * CYCLE) & (time < refresh_sample), live, vref)
+    vref = np.where((time >= CYCLE0 + bench.BANDGAP_ON_CYCLE * CYCLE) & (time < refresh_sample), live, vref)
     supply = -np.where((time >= CYCLE0 + 236 * CYCLE) & (time < CYCLE0 + 258 * CYCLE), 12e-6, 2e-6)
     write_record(run_folder / "macro.dat", time, {
         "v(vref)": vref, "i(vdda_host)": supply, "v(pd)": pd, "v(phi_in)": phi_in,

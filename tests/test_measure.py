@@ -92,7 +92,7 @@ def test_iavg_record_too_short_fails():
 # DROOP AND PEDESTAL
 def test_droop_of_known_slope():
     time, vref = read_signal(HOLD, "v(vref)")
-    assert figures.droop(time, vref, 27e-6, 248e-6) == pytest.approx(-0.15e-3, rel=1e-6)
+    assert figures.droop_slope(time, vref, 27e-6, 248e-6) * figures.FRAME == pytest.approx(-0.15e-3, rel=1e-6)
 
 
 def test_droop_fit_ignores_step_density():
@@ -107,14 +107,14 @@ def test_droop_fit_ignores_step_density():
 
 def test_droop_sign_follows_the_record():
     time = np.linspace(0, 300e-6, 301)
-    assert figures.droop(time, 0.6 + 1.0 * time, 10e-6, 250e-6) == pytest.approx(256e-6, rel=1e-9)
-    assert figures.droop(time, 0.6 - 1.0 * time, 10e-6, 250e-6) == pytest.approx(-256e-6, rel=1e-9)
+    assert figures.droop_slope(time, 0.6 + 1.0 * time, 10e-6, 250e-6) * figures.FRAME == pytest.approx(256e-6, rel=1e-9)
+    assert figures.droop_slope(time, 0.6 - 1.0 * time, 10e-6, 250e-6) * figures.FRAME == pytest.approx(-256e-6, rel=1e-9)
 
 
 def test_droop_record_too_short_fails():
     time, vref = read_signal(HOLD, "v(vref)")
     with pytest.raises(ValueError, match="outside the record"):
-        figures.droop(time, vref, 262e-6, 510e-6)
+        figures.droop_slope(time, vref, 262e-6, 510e-6)
 
 
 def test_s2_opens_at_falling_edge_of_phi_in():
@@ -205,14 +205,18 @@ def test_wake_enters_band_of_the_value_held_after_refresh():
     # the first hold droops out of the band, so VREF enters it for good in the refresh ramp
     ramp_start = HOLD_LEVEL + HOLD_SLOPE * (255e-6 - 22e-6)
     entered = 255e-6 + 1e-6 * (final - 1e-3 - ramp_start) / (LIVE_LEVEL - ramp_start)
-    assert figures.wake_time(time, vref, RELEASE, 284e-6) == pytest.approx(entered - RELEASE, rel=1e-6)
+    held = float(np.interp(284e-6, time, vref))
+    assert figures.settle_time(time, vref, RELEASE, 1e-3, final=held, t_end=284e-6) == pytest.approx(
+        entered - RELEASE, rel=1e-6)
 
 
 def test_wake_against_a_final_value_in_the_first_hold():
     time, vref = read_signal(HOLD, "v(vref)")
     final = HOLD_LEVEL + HOLD_SLOPE * (60e-6 - 22e-6)
     entered = 8e-6 + 10e-6 * (final - 1e-3) / HOLD_LEVEL
-    assert figures.wake_time(time, vref, RELEASE, 60e-6) == pytest.approx(entered - RELEASE, rel=1e-6)
+    held = float(np.interp(60e-6, time, vref))
+    assert figures.settle_time(time, vref, RELEASE, 1e-3, final=held, t_end=60e-6) == pytest.approx(
+        entered - RELEASE, rel=1e-6)
 
 
 # TEMPERATURE COEFFICIENT
