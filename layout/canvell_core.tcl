@@ -9,17 +9,17 @@ set leaf_size {
     bgr_core    {98.0 53.65}
     bgr_opamp   {129.615 35.26}
     bgr_startup {57.41 16.835}
-    tswitch     {32.0 11.0}
+    tswitch     {42.4 30.205}
     hold_cap    {49.34 46.42}
 }
 set core_pin_y {bg_en 36.64 gate 47.15 a 48.15 b 49.15 vbg 50.15}
 set opamp_ibias_y 14.77
 set startup_pin_y {a 11.055 bg_en 7.055}
-set switch_pin_x {phi_out 1.3 phi_tie 9.1 phi_in 16.9 vbg 23.4 mid 26.0 vref 28.6}
-set switch_hold {31.65 5.2}
-set switch_vdda_x {7.0 14.8}            ;# existing VDDA via stacks on the top rail
-set switch_vss_x {21.6 29.97}           ;# existing VSS via stacks on the bottom rail
-set switch_rail_y {0.34 10.71}
+set switch_pin_x {phi_fast 1.3 phi_out 9.1 phi_tie 16.9 phi_in 24.7 vbg 33.8 mid 36.4 vref 39.0}
+set switch_hold {42.05 5.8}
+set switch_vdda_x {2.6 5.2}             ;# VDDA risers ending at the upper edge
+set switch_vss_x {21.6 40.37}           ;# existing VSS via stacks on the bottom rail
+set switch_vss_y 0.34
 set hold_bar {10.585 21.81 38.755 24.61}
 
 set strap_width 2.0
@@ -128,21 +128,19 @@ proc switch_xy {x y} {
     global switch_x switch_y
     list [expr {$switch_x + $x}] [expr {$switch_y + $y}]
 }
-lassign $switch_rail_y rail_vss rail_vdda
-
 # VSS strap from bgr_core to hold_cap's bottom plate, and tswitch's rail down to it
 rect metal3 $core_east 0 $hold_x $strap_width
 foreach x $switch_vss_x {
-    lassign [switch_xy $x $rail_vss] x y
+    lassign [switch_xy $x $switch_vss_y] x y
     vwire metal3 $x [expr {$strap_width - 0.5}] $y 0.33
 }
 
-# VDDA strap from bgr_core over tswitch's VDDA via stacks, and down to them
+# VDDA strap from bgr_core over tswitch's VDDA risers, and down to them
 set vdda_east [expr {$switch_x + [lindex $switch_vdda_x end] + 0.4}]
 rect metal3 $core_east $vdda_y1 $vdda_east $core_height
 foreach x $switch_vdda_x {
-    lassign [switch_xy $x $rail_vdda] x y
-    vwire metal3 $x $y [expr {$vdda_y1 + 0.5}] 0.33
+    lassign [switch_xy $x $switch_height] x y
+    vwire metal3 $x [expr {$y - 0.6}] [expr {$vdda_y1 + 0.5}] 0.33
 }
 
 # vbg from bgr_core's east pin to the top of tswitch, then on to the north edge
@@ -157,7 +155,7 @@ foreach net {vbg mid vref} {
 
 # phase lines down to the south edge, dropping to metal2 under the VSS strap
 set drop_y [expr {$strap_width + 1.0}]
-foreach net {phi_out phi_tie phi_in} {
+foreach net {phi_fast phi_out phi_tie phi_in} {
     lassign [switch_xy [dict get $switch_pin_x $net] 0] x bottom
     vwire metal3 $x $drop_y [expr {$bottom + 0.6}] 0.3
     via2 $x $drop_y
@@ -180,17 +178,17 @@ pin bg_en 3 metal2 [expr {$bg_en_line - 0.15}] 0 [expr {$bg_en_line + 0.15}] 0.5
 set y [expr {$opamp_y + $opamp_ibias_y}]
 pin ibias 4 metal2 0 [expr {$y - 0.14}] 0.6 [expr {$y + 0.14}]
 set index 5
-foreach net {phi_out phi_in phi_tie} {
+foreach net {phi_fast phi_out phi_in phi_tie} {
     lassign [switch_xy [dict get $switch_pin_x $net] 0] x bottom
     pin $net $index metal2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] 0.5
     incr index
 }
-foreach {net index} {vbg 8 mid 9 vref 11} {
+foreach {net index} {vbg 9 mid 10 vref 12} {
     lassign [switch_xy [dict get $switch_pin_x $net] 0] x bottom
     pin $net $index metal3 [expr {$x - 0.15}] [expr {$core_height - 0.6}] [expr {$x + 0.15}] $core_height
 }
 set x [expr {$switch_x + $switch_width + $hold_gap / 2.0}]
-pin hold 10 metal4 [expr {$x - 0.3}] [expr {$hold_y - 0.3}] [expr {$x + 0.3}] [expr {$hold_y + 0.3}]
+pin hold 11 metal4 [expr {$x - 0.3}] [expr {$hold_y - 0.3}] [expr {$x + 0.3}] [expr {$hold_y + 0.3}]
 
 # Only this cell is written as .mag; the leaves' own scripts write theirs
 select top cell
