@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-OUTPUTS = ["bias_en", "buf_en", "bg_en", "phi_out", "phi_in", "phi_tie", "ready"]
+OUTPUTS = ["bias_en", "buf_en", "bg_en", "phi_fast", "phi_out", "phi_in", "phi_tie", "ready"]
 
 
 @pytest.fixture(scope="module")

@@ -21,13 +21,14 @@ module macro_tb;
   logic pd;
   real  vref;
   logic ready;
-  logic [6:0] outputs;
+  logic [7:0] outputs;
 
   canvell_model dut (
     .VDDA(vdda), .VSS(vss), .VDDD(vddd), .CLK(clk), .PD(pd), .VREF(vref), .READY(ready)
   );
 
-  assign outputs = {dut.bias_en, dut.buf_en, dut.bg_en, dut.phi_out, dut.phi_in, dut.phi_tie, ready};
+  assign outputs = {dut.bias_en, dut.buf_en, dut.bg_en, dut.phi_fast, dut.phi_out, dut.phi_in, dut.phi_tie,
+                    ready};
 
   always #(Period / 2) clk = ~clk;
 
@@ -98,14 +99,14 @@ module macro_tb;
   bit         reading_held = 1'b0;
   bit         pd_seen = 1'b1;    // PD high at or since the last sample
   int         wake_cycle;
-  logic [6:0] expected;
-  logic [6:0] previous;
+  logic [7:0] expected;
+  logic [7:0] previous;
 
   always @(posedge pd) pd_seen = 1'b1;
 
   always @(negedge clk) begin
     wake_cycle = wake_edges - SyncEdges;
-    expected = pd ? 7'b0 : table_row(wake_cycle);
+    expected = pd ? 8'b0 : table_row(wake_cycle);
 
     if ((^outputs) === 1'bx)
       fail($sformatf("unknown output %b", outputs));
@@ -116,6 +117,7 @@ module macro_tb;
       fail($sformatf("wake cycle %0d: outputs %b, expected %b", wake_cycle, outputs, expected));
 
     if (!pd_seen && !pd) check_transitions(previous, outputs, wake_cycle);
+    check_sample_path(previous, outputs, !pd_seen && !pd);
     pd_seen = pd;
     previous = outputs;
 
@@ -123,15 +125,15 @@ module macro_tb;
   end
 
   // PHASE ORDER
-  // Bits: 4 bg_en, 3 phi_out, 2 phi_in, 1 phi_tie. The outputs change together at an
-  // edge in zero-delay simulation, so phi_tie switching at the same edge as phi_out or
-  // phi_in counts as an overlap, which the drivers' skew would make on silicon.
-  task automatic check_transitions(input logic [6:0] earlier, input logic [6:0] later, input int at);
+  // Bits: 5 bg_en, 4 phi_fast, 3 phi_out, 2 phi_in, 1 phi_tie. The outputs change together
+  // at an edge in zero-delay simulation, so phi_tie switching at the same edge as a sample
+  // phase counts as an overlap, which the drivers' skew would make on silicon.
+  task automatic check_transitions(input logic [7:0] earlier, input logic [7:0] later, input int at);
     if (earlier[3] && !later[3] && earlier[2])
       fail($sformatf("wake cycle %0d: phi_out fell while phi_in was high a cycle before, S2 did not open first", at));
-    if ((later[1] && (earlier[3] || earlier[2])) || (earlier[1] && (later[3] || later[2])))
-      fail($sformatf("wake cycle %0d: phi_tie and phi_out or phi_in switched at one edge", at));
-    if (earlier[4] && !later[4] && !(earlier[1] && later[1]))
+    if ((later[1] && |earlier[4:2]) || (earlier[1] && |later[4:2]))
+      fail($sformatf("wake cycle %0d: phi_tie and a sample phase switched at one edge", at));
+    if (earlier[5] && !later[5] && !(earlier[1] && later[1]))
       fail($sformatf("wake cycle %0d: bg_en fell before phi_tie had closed", at));
   endtask
 

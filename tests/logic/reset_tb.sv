@@ -9,12 +9,12 @@ module reset_tb;
 
   logic clk = 1'b0;
   logic pd;
-  logic bias_en, buf_en, bg_en, phi_out, phi_in, phi_tie, ready;
-  logic [6:0] outputs;
+  logic bias_en, buf_en, bg_en, phi_fast, phi_out, phi_in, phi_tie, ready;
+  logic [7:0] outputs;
   int failures = 0;
   bit armed = 1'b0;
 
-  assign outputs = {bias_en, buf_en, bg_en, phi_out, phi_in, phi_tie, ready};
+  assign outputs = {bias_en, buf_en, bg_en, phi_fast, phi_out, phi_in, phi_tie, ready};
 
   canvell_seq dut (.*);
 
@@ -41,7 +41,7 @@ module reset_tb;
 
   // PD HIGH MUST CLEAR
   task automatic expect_cleared(input string where);
-    if (outputs !== 7'b0) begin
+    if (outputs !== 8'b0) begin
       failures++;
       if (failures <= 20)
         $display("%0.1f ns: outputs %b while PD is high (%s)", $realtime, outputs, where);

@@ -13,10 +13,10 @@ module seq_tb;
 
   logic clk = 1'b0;
   logic pd;
-  logic bias_en, buf_en, bg_en, phi_out, phi_in, phi_tie, ready;
-  logic [6:0] outputs;
+  logic bias_en, buf_en, bg_en, phi_fast, phi_out, phi_in, phi_tie, ready;
+  logic [7:0] outputs;
 
-  assign outputs = {bias_en, buf_en, bg_en, phi_out, phi_in, phi_tie, ready};
+  assign outputs = {bias_en, buf_en, bg_en, phi_fast, phi_out, phi_in, phi_tie, ready};
 
   canvell_seq dut (.*);
 
@@ -40,8 +40,8 @@ module seq_tb;
 
   // SAMPLE CHECK
   // Outputs are sampled at the falling edge, half a cycle after they change.
-  logic [6:0] expected;
-  logic [6:0] previous, before_previous;
+  logic [7:0] expected;
+  logic [7:0] previous, before_previous;
   bit pd_seen = 1'b1;
   int history = 0;
 
@@ -50,7 +50,7 @@ module seq_tb;
   end
 
   always @(negedge clk) begin
-    expected = pd ? 7'b0 : table_row(wake_edges - SyncEdges);
+    expected = pd ? 8'b0 : table_row(wake_edges - SyncEdges);
 
     if ((^outputs) === 1'bx)
       fail($sformatf("unknown output %b", outputs));
@@ -66,14 +66,15 @@ module seq_tb;
     else history++;
     pd_seen = 1'b0;
     if (history >= 1) check_transitions();
+    check_sample_path(previous, outputs, history >= 1);
     before_previous = previous;
     previous = outputs;
   end
 
   // INVARIANTS
-  // Bit positions in outputs: 4 bg_en, 3 phi_out, 2 phi_in, 1 phi_tie.
+  // Bit positions in outputs: 5 bg_en, 4 phi_fast, 3 phi_out, 2 phi_in, 1 phi_tie.
   task automatic check_transitions();
-    if (previous[4] && !outputs[4]) begin
+    if (previous[5] && !outputs[5]) begin
       if (!outputs[3] && !outputs[1])
         fail("bg_en fell while phi_out and phi_tie were low, MID floats");
       else if (!(previous[1] && outputs[1]))
@@ -85,7 +86,7 @@ module seq_tb;
       fail("phi_out fell other than one cycle after phi_in");
     if (outputs[2] && !outputs[3])
       fail("phi_in high with phi_out low");
-    if ((outputs[3] || outputs[2]) && !outputs[4])
+    if ((outputs[4] || outputs[3] || outputs[2]) && !outputs[5])
       fail("a phase switch closed on a bandgap that is off");
   endtask
 
@@ -123,17 +124,19 @@ module seq_tb;
     window = 1'b1;
     clearing = 1'b1;
     wake_edges = SyncEdges - 2;
-    force dut.bias_en = 1'b0;
-    force dut.buf_en  = 1'b0;
-    force dut.bg_en   = 1'b0;
-    force dut.phi_out = 1'b0;
-    force dut.phi_in  = 1'b0;
-    force dut.phi_tie = 1'b0;
-    force dut.ready   = 1'b0;
+    force dut.bias_en  = 1'b0;
+    force dut.buf_en   = 1'b0;
+    force dut.bg_en    = 1'b0;
+    force dut.phi_fast = 1'b0;
+    force dut.phi_out  = 1'b0;
+    force dut.phi_in   = 1'b0;
+    force dut.phi_tie  = 1'b0;
+    force dut.ready    = 1'b0;
     #(width);
     release dut.bias_en;
     release dut.buf_en;
     release dut.bg_en;
+    release dut.phi_fast;
     release dut.phi_out;
     release dut.phi_in;
     release dut.phi_tie;

@@ -12,36 +12,57 @@ end
 always @(posedge clk) old_edges <= old_edges + 1;
 
 // CYCLE TABLE
-// Expected outputs {bias_en, buf_en, bg_en, phi_out, phi_in, phi_tie, ready} at a wake
-// cycle. Written around the refresh rather than the frame, so it shares no decode with
-// the design. A negative wake cycle means not yet woken.
-function automatic logic [6:0] table_row(input int wake_cycle);
+// Expected outputs {bias_en, buf_en, bg_en, phi_fast, phi_out, phi_in, phi_tie, ready} at
+// a wake cycle. Written around the refresh rather than the frame, so it shares no decode
+// with the design. A negative wake cycle means not yet woken.
+function automatic logic [7:0] table_row(input int wake_cycle);
   int n, r;
-  logic bandgap, outer, inner, tie;
+  logic bandgap, fast, outer, inner, tie;
   n = wake_cycle;
-  if (n < 0) return 7'b0;
+  if (n < 0) return 8'b0;
   if (n < 236) begin
-    bandgap = n <= 18;
-    outer   = n <= 16;
-    inner   = n <= 15;
-    tie     = n >= 18;
+    bandgap = n <= 25;
+    fast    = n <= 12;
+    outer   = n <= 23;
+    inner   = n <= 22;
+    tie     = n >= 25;
   end else begin
     r = (n - 236) % 256;  // 0 when bg_en rises for a refresh
     bandgap = r <= 21;
-    outer   = r >= 13 && r <= 19;
-    inner   = r >= 13 && r <= 18;
-    tie     = !(r >= 12 && r <= 20);
+    fast    = r >= 3 && r <= 8;
+    outer   = r >= 3 && r <= 19;
+    inner   = r >= 3 && r <= 18;
+    tie     = !(r >= 2 && r <= 20);
   end
-  return {1'b1, 1'b1, bandgap, outer, inner, tie, n >= 17};
+  return {1'b1, 1'b1, bandgap, fast, outer, inner, tie, n >= 24};
 endfunction
 
 // PHASE OVERLAP
-// S3 must never overlap S1 or S2, at any instant. Bit positions in outputs: 3 phi_out,
-// 2 phi_in, 1 phi_tie.
+// S3 must never overlap S1f, S1 or S2, at any instant. Bit positions in outputs: 4
+// phi_fast, 3 phi_out, 2 phi_in, 1 phi_tie.
 always @(outputs) begin
-  if (outputs[1] === 1'b1 && (outputs[3] === 1'b1 || outputs[2] === 1'b1))
-    fail("phi_tie overlaps phi_out or phi_in");
+  if (outputs[1] === 1'b1 && (outputs[4] === 1'b1 || outputs[3] === 1'b1 || outputs[2] === 1'b1))
+    fail("phi_tie overlaps phi_fast, phi_out or phi_in");
 end
+
+// SAMPLE PATH
+// Every sample starts on the fast path and ends with TailCycles samples on the filtered
+// tail, phi_fast low with phi_out and phi_in high, before S2 opens. Called at each
+// sample with the one before; linked is 0 when PD or a clear came in between.
+localparam int TailCycles = 10;
+int tail_samples = 0;
+
+task automatic check_sample_path(input logic [7:0] earlier, input logic [7:0] later, input bit linked);
+  if (later[4] && !(later[3] && later[2]))
+    fail("phi_fast high without phi_out and phi_in");
+  if (linked) begin
+    if (!earlier[2] && later[2] && !later[4])
+      fail("a sample started with phi_fast low, not on the fast path");
+    if (earlier[2] && !later[2] && tail_samples < TailCycles)
+      fail($sformatf("S2 opened after %0d filtered samples, not %0d", tail_samples, TailCycles));
+  end
+  tail_samples = (linked && later[2] && !later[4]) ? tail_samples + 1 : 0;
+endtask
 
 // WAKE-UP FROM RESET
 // PD is set in the NBA region, so that at power-up the flops see the edge after every
