@@ -21,6 +21,7 @@ WAKE_DECK = "benches/wake.sp"
 COLD_END = 20e-6
 RESTART = 26e-6
 TIE_OPEN = 44e-6
+PULL_START = 71e-6  # HOLD pulled down with S2 open, then the tail alone
 
 # SETTLING FITS
 # A first-order time constant is fitted from a tenth of the step to the wake-up's 1 mV band,
@@ -120,6 +121,7 @@ def fit_start(path):
     bias_en = read_signal(path, "v(bias_en)")[1]
     bg_en = read_signal(path, "v(bg_en)")[1]
     phi_in = read_signal(path, "v(phi_in)")[1]
+    phi_fast = read_signal(path, "v(phi_fast)")[1]
 
     fit = {}
     bias_edge = figures.rising_edge(time, bias_en)
@@ -137,10 +139,18 @@ def fit_start(path):
     fit["bg_restart_delay_us"] = start_delay(tau, intercept, vbg_final) * 1e6
     fit["vbg_v"] = vbg_final
 
+    # Fast part through S1f onto the empty HOLD, up to S1f opening; then the filtered tail
+    # through Rf alone, from HOLD pulled down with S2 open, to the end of the record
     track_edge = figures.rising_edge(time, phi_in, restart_edge)
+    tail_edge = figures.falling_edge(time, phi_fast, track_edge)
     s2_open = figures.falling_edge(time, phi_in, track_edge)
-    tau, _, _ = exponential_tail(time, hold, track_edge, s2_open - 20e-9)
-    fit["track_tau_us"] = tau * 1e6
+    if not tail_edge < s2_open:
+        raise ValueError("S1f did not open before S2 in the block run")
+    tau, _, _ = exponential_tail(time, hold, track_edge, tail_edge - 20e-9)
+    fit["track_fast_tau_us"] = tau * 1e6
+    retrack_edge = figures.rising_edge(time, phi_in, PULL_START)
+    tau, _, _ = exponential_tail(time, hold, retrack_edge, time[-1])
+    fit["track_tail_tau_us"] = tau * 1e6
 
     before = float(np.interp(s2_open - 20e-9, time, hold))
     after = float(np.interp(s2_open + 3e-6, time, hold))

@@ -13,7 +13,8 @@ module canvell_analog_model (
   input  logic bias_en,
   input  logic buf_en,
   input  logic bg_en,
-  input  logic phi_out,  // S1
+  input  logic phi_fast, // S1f
+  input  logic phi_out,  // S1, through Rf
   input  logic phi_in,   // S2
   output real  vbg,
   output real  hold,
@@ -31,7 +32,8 @@ module canvell_analog_model (
   real bg_restart_delay_us = 0.114;    // restart with the bias up: bg_en to VBG's exponential
   real bg_restart_tau_us   = 0.357;
   real vbg_v               = 0.60009;
-  real track_tau_us        = 0.549;    // R4 times Cs, HOLD tracking VBG through S1 and S2
+  real track_fast_tau_us   = 0.552;    // HOLD tracking VBG through S1f and S2
+  real track_tail_tau_us   = 2.62;     // and through Rf, S1 and S2, S1f open
   real pedestal_mv         = 0.00008;  // step on HOLD as S2 opens
   real hold_cap_pf         = 4.0;
   real leak_n_27_fa        = -1.25;    // S2's n+ drain junction, current into HOLD at 27 C
@@ -59,7 +61,8 @@ module canvell_analog_model (
     bg_restart_delay_us = plusarg("bg_restart_delay_us", bg_restart_delay_us);
     bg_restart_tau_us = plusarg("bg_restart_tau_us", bg_restart_tau_us);
     vbg_v = plusarg("vbg_v", vbg_v);
-    track_tau_us = plusarg("track_tau_us", track_tau_us);
+    track_fast_tau_us = plusarg("track_fast_tau_us", track_fast_tau_us);
+    track_tail_tau_us = plusarg("track_tail_tau_us", track_tail_tau_us);
     pedestal_mv = plusarg("pedestal_mv", pedestal_mv);
     hold_cap_pf = plusarg("hold_cap_pf", hold_cap_pf);
     leak_n_27_fa = plusarg("leak_n_27_fa", leak_n_27_fa);
@@ -73,7 +76,7 @@ module canvell_analog_model (
     noise_uv = plusarg("noise_uv", noise_uv);
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (bias_delay_us < 0 || bg_delay_us < 0 || bg_tau_us <= 0 || bg_restart_delay_us < 0 ||
-        bg_restart_tau_us <= 0 || track_tau_us <= 0 ||
+        bg_restart_tau_us <= 0 || track_fast_tau_us <= 0 || track_tail_tau_us <= 0 ||
         hold_cap_pf <= 0 || buf_slew_v_per_us <= 0 || buf_tau_us <= 0 || noise_uv < 0 ||
         leak_n_rise <= 0 || leak_p_rise <= 0)
       $fatal(1, "canvell_model: a time constant, slew, capacitance or rise ratio is not positive");
@@ -145,10 +148,12 @@ module canvell_analog_model (
     if (!bg_en) vbg = vss;
     else if (bg_started) vbg = vbg + (vbg_v - vbg) * (1.0 - $exp(-dt_us / start_tau_us));
 
-    // Hold node: tracking through R4 while S1 and S2 are closed, pedestal and noise as
-    // S2 opens, the junctions' charge while it is open
-    if (phi_in && phi_out) begin
-      hold = hold + (vbg - hold) * (1.0 - $exp(-dt_us / track_tau_us));
+    // Hold node: tracking VBG while S2 is closed, on the fast path through S1f or else
+    // through Rf and S1, pedestal and noise as S2 opens, the junctions' charge while it is open
+    if (phi_in && phi_fast) begin
+      hold = hold + (vbg - hold) * (1.0 - $exp(-dt_us / track_fast_tau_us));
+    end else if (phi_in && phi_out) begin
+      hold = hold + (vbg - hold) * (1.0 - $exp(-dt_us / track_tail_tau_us));
     end else if (!phi_in) begin
       if (phi_in_last) hold = hold + pedestal_mv * 1e-3 + noise_uv * 1e-6 * gaussian();
       leak_a = junction_a(leak_n_27_fa, leak_n_rise) + junction_a(leak_p_27_fa, leak_p_rise) +
@@ -183,15 +188,16 @@ module canvell_model (
   output logic READY
 );
 
-  logic bias_en, buf_en, bg_en, phi_out, phi_in, phi_tie;
+  logic bias_en, buf_en, bg_en, phi_fast, phi_out, phi_in, phi_tie;
   real  vbg, hold;
 
   canvell_seq sequencer (
-    .clk(CLK), .pd(PD), .bias_en, .buf_en, .bg_en, .phi_out, .phi_in, .phi_tie, .ready(READY)
+    .clk(CLK), .pd(PD), .bias_en, .buf_en, .bg_en, .phi_fast, .phi_out, .phi_in, .phi_tie,
+    .ready(READY)
   );
 
   canvell_analog_model analog (
-    .vdda(VDDA), .vss(VSS), .bias_en, .buf_en, .bg_en, .phi_out, .phi_in,
+    .vdda(VDDA), .vss(VSS), .bias_en, .buf_en, .bg_en, .phi_fast, .phi_out, .phi_in,
     .vbg, .hold, .vref(VREF)
   );
 

@@ -41,14 +41,15 @@ module model_tb;
   endfunction
 
   task automatic record_line();
-    $fdisplay(record_file, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e", $realtime * 1e-9,
-              vref, level(pd), level(dut.phi_in), level(dut.phi_out), level(dut.bg_en),
-              dut.hold, dut.vbg, level(ready));
+    $fdisplay(record_file, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e", $realtime * 1e-9,
+              vref, level(pd), level(dut.phi_in), level(dut.phi_out), level(dut.phi_fast),
+              level(dut.bg_en), dut.hold, dut.vbg, level(ready));
   endtask
 
   // WAKE-UPS
   // Each wake-up powers the macro down for 40 us, releases PD at the same clock phase,
   // and reads VREF 20 us after the release and 20 us after the first refresh's sample.
+  // The wake sample's filtered tail is still tracking at 20 us.
   task automatic wake_up(input int number, input int log_file);
     realtime released, refresh_sample;
     real at_limit;
@@ -58,10 +59,10 @@ module model_tb;
     #10.0;
     pd = 1'b0;
     released = $realtime;
-    @(negedge dut.phi_in);   // wake sample, at wake cycle 16
-    if ($realtime - released >= WakeLimit) $fatal(1, "model_tb: the wake sample came after 20 us");
-    #(WakeLimit - ($realtime - released));
+    #(WakeLimit);
     at_limit = vref;
+    if (dut.phi_in !== 1'b1) $fatal(1, "model_tb: the wake sample ended before 20 us");
+    @(negedge dut.phi_in);   // wake sample
     @(negedge dut.phi_in);   // first refresh sample
     refresh_sample = $realtime;
     #(HeldAfter);
@@ -92,7 +93,7 @@ module model_tb;
       if (!$value$plusargs("record=%s", record_path)) $fatal(1, "model_tb: give +record=FILE or +wakeups=N");
       record_file = $fopen(record_path, "w");
       if (record_file == 0) $fatal(1, "model_tb: cannot write %s", record_path);
-      $fdisplay(record_file, "time v(vref) v(pd) v(phi_in) v(phi_out) v(bg_en) v(xdut.hold) v(xdut.vbg) v(ready)");
+      $fdisplay(record_file, "time v(vref) v(pd) v(phi_in) v(phi_out) v(phi_fast) v(bg_en) v(xdut.hold) v(xdut.vbg) v(ready)");
       fork
         begin
           #(Release);

@@ -28,7 +28,8 @@ SEED = 1
 FRAME_US = 256
 BAND_V = 1e-3
 HOLD_START = 5e-6       # a hold is read from 5 us after S2 opens to the next bandgap enable
-BANDGAP_LEAD = 13e-6    # bg_en rises 13 cycles before S2 closes
+BANDGAP_LEAD = 19e-6    # bg_en rises 19 cycles before S2 opens at the refresh's end
+SAMPLE_CYCLES = 16      # S2 closed from refresh cycle 239 to 254
 
 
 def run(command, log, cwd=ROOT, check=True):
@@ -119,7 +120,7 @@ def hold_record(path):
         raise SystemExit(f"make model: {path} holds {len(openings) - 1} refreshes, not {FRAMES}")
     rows = []
     for start, end in zip(openings[1:], openings[2:]):
-        hold_end = end - BANDGAP_LEAD - 7e-6
+        hold_end = end - BANDGAP_LEAD - 1e-6
         inside = (time >= start + HOLD_START) & (time <= hold_end)
         begin_v = float(np.interp(start + HOLD_START, time, vref))
         end_v = float(np.interp(hold_end, time, vref))
@@ -138,8 +139,8 @@ def write_curve(record, path, step=16e-6):
     wake_sample = figures.falling_edge(time, phi_in, figures.falling_edge(time, pd))
     start = figures.falling_edge(time, phi_in, wake_sample + 10e-6) + HOLD_START
     times = np.arange(start, start + FRAMES * FRAME_US * 1e-6, step)
-    # the six sample cycles of each refresh show the live VBG, not the hold
-    times = times[(times - start) % (FRAME_US * 1e-6) < (FRAME_US - 12) * 1e-6]
+    # the sample cycles of each refresh show the live VBG, not the hold
+    times = times[(times - start) % (FRAME_US * 1e-6) < (FRAME_US - SAMPLE_CYCLES) * 1e-6 - HOLD_START]
     if times[-1] > time[-1]:
         raise SystemExit(f"make model: {record} ends before {FRAMES} frames")
     with open(path, "w") as output:
@@ -216,21 +217,22 @@ def main():
         "",
         "## Fit and cold wake-up",
         "",
-        "| corner | model wake-up (us) | transistor wake-up (us) | difference (%) | VBG (V) | R4 Cs (us) "
-        "| Cs (pF) | buffer slew (V/us) | sampled noise (uV rms) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| corner | model wake-up (us) | transistor wake-up (us) | difference (%) | VBG (V) "
+        "| fast tracking (us) | filtered tail (us) | Cs (pF) | buffer slew (V/us) | sampled noise (uV rms) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         fit, printed = fits[corner], benches[corner]
         lines.append(f"| {corner} | {printed['wake_us']:.2f} | {printed['transistor_wake_us']:.2f} | "
-                     f"{printed['agree_pct']:.1f} | {fit['vbg_v']:.4f} | {fit['track_tau_us']:.3f} | "
+                     f"{printed['agree_pct']:.1f} | {fit['vbg_v']:.4f} | {fit['track_fast_tau_us']:.3f} | "
+                     f"{fit['track_tail_tau_us']:.3f} | "
                      f"{fit['hold_cap_pf']:.2f} | {fit['buf_slew_v_per_us']:.3f} | {noise[corner]:.0f} |")
     lines += [
         "",
         f"## Hold over {FRAMES} frames",
         "",
-        "Droop is VREF's change over each hold, from 5 us after S2 opens to 20 us before the next",
-        "sample. The refresh step is VREF 5 us after a refresh against the end of the hold before it.",
+        "Droop is VREF's change over each hold, from 5 us after S2 opens to the cycle before the next",
+        "refresh's bg_en rises. The refresh step is VREF 5 us after a refresh against the end of the hold before it.",
         "The spread is the largest minus the smallest held VREF over the record. The noise step is off,",
         "so every frame repeats the first: each refresh undoes exactly the droop before it, and the",
         "spread is one frame's droop. A droop that grew from frame to frame would show here.",
@@ -253,7 +255,8 @@ def main():
         f"## {WAKEUPS} wake-ups with the sampled noise on",
         "",
         f"Seed {SEED}. Each wake-up follows 40 us of power-down. A wake-up misses when VREF 20 us after PD",
-        "falls is more than 1 mV from the value held after the first refresh, two independent noise samples.",
+        "falls is more than 1 mV from the value held after the first refresh. At 20 us the wake sample is",
+        "still on its filtered tail, so the difference holds one noise sample, the first refresh's.",
         "",
         "| corner | noise (uV rms) | misses | share (%) | largest difference (mV) | rms difference (uV) |",
         "|---|---|---|---|---|---|",

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -61,6 +60,50 @@ def test_buffer_fit_gives_back_slew_and_time_constant(tmp_path):
     assert fit["buf_slew_v_per_us"] == pytest.approx(0.12, rel=0.03)
     assert fit["buf_tau_us"] == pytest.approx(0.3, rel=0.05)
     assert fit["buf_offset_mv"] == pytest.approx(0.2, abs=0.01)
+
+
+def settling(time, edge, start, final, tau):
+    return np.where(time < edge, start, final + (start - final) * np.exp(-(time - edge) / tau))
+
+
+def start_record(time, fast_tau, tail_tau):
+    """The start block's run: bias and bandgap starts, a fast sample, a pull on HOLD, a tail."""
+    def level(*edges):
+        high = np.zeros_like(time)
+        for rise, fall in zip(edges[::2], edges[1::2]):
+            high[(time >= rise) & (time < fall)] = 1.8
+        return high
+
+    vbg = np.where(time < 20e-6, settling(time, 1.5e-6, 0.0, 0.6, 1e-6),
+                   np.where(time < 26e-6, 0.0, settling(time, 26.1e-6, 0.0, 0.6, 0.4e-6)))
+    hold = np.where(time < 45e-6, 0.0, settling(time, 45e-6, 0.0, 0.6, fast_tau))
+    hold = np.where(time < 65e-6, hold, 0.6001)
+    pull = np.clip((time - 71e-6) / 1e-6, 0.0, 1.0) * 0.3
+    hold = np.where(time < 73e-6, hold - pull, settling(time, 73e-6, 0.3001, 0.6, tail_tau))
+    return {"i(vamp_meter)": settling(time, 1e-6, 0.0, 1e-6, 0.3e-6), "v(vbg)": vbg, "v(hold)": hold,
+            "v(vref)": hold, "v(bias_en)": level(1e-6, 1), "v(bg_en)": level(1e-6, 20e-6, 26e-6, 1),
+            "v(phi_in)": level(45e-6, 65e-6, 73e-6, 1), "v(phi_out)": level(45e-6, 66e-6, 73e-6, 1),
+            "v(phi_fast)": level(45e-6, 55e-6)}
+
+
+def test_start_fit_gives_back_fast_and_tail_time_constants(tmp_path):
+    time = np.linspace(0, 100e-6, 20001)
+    path = tmp_path / "start.dat"
+    write_record(path, time, start_record(time, 0.5e-6, 3.0e-6))
+    fit = model.fit_start(path)
+    assert fit["track_fast_tau_us"] == pytest.approx(0.5, rel=0.03)
+    assert fit["track_tail_tau_us"] == pytest.approx(3.0, rel=0.03)
+    assert fit["pedestal_mv"] == pytest.approx(0.1, abs=0.01)
+
+
+def test_start_fit_with_s1f_open_after_s2_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 20001)
+    columns = start_record(time, 0.5e-6, 3.0e-6)
+    columns["v(phi_fast)"] = np.where((time >= 45e-6) & (time < 68e-6), 1.8, 0.0)
+    path = tmp_path / "start.dat"
+    write_record(path, time, columns)
+    with pytest.raises(ValueError, match="S1f did not open before S2"):
+        model.fit_start(path)
 
 
 def test_tail_of_a_step_too_small_fails():
@@ -138,7 +181,7 @@ def test_model_wakes_and_holds(tmp_path):
 
 def test_model_bad_parameter_fails(tmp_path):
     with pytest.raises(ValueError, match="model run failed"):
-        icarus_wake(tmp_path, ["+track_tau_us=-1"])
+        icarus_wake(tmp_path, ["+track_tail_tau_us=-1"])
 
 
 def test_model_noise_step_is_seeded(tmp_path):
@@ -153,7 +196,6 @@ def test_model_noise_step_is_seeded(tmp_path):
     assert held[0] != held[2]
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 def test_model_runs_alike_in_verilator(tmp_path):
     frame, vref = icarus_wake(tmp_path)
     built = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module",
