@@ -24,7 +24,8 @@ First review
        and ten times the op-amp's Miller capacitance still read 18.3 us.
      - high
      - The final value is VREF held after the first refresh, and the wake bench runs through
-       it. The wake sample opens at cycle 16. PD is released just after a CLK edge.
+       it. The wake sample opened at cycle 16 (cycle 23 since the filtered tail). PD is released just
+       after a CLK edge.
      - ``wake`` bench (``wake.wake_us`` against the post-refresh value). On the first
        cut's schematic, the bench with the Miller capacitor ten times larger read over
        20 us only at ss (18.3 us at tt, 15.2 us at ff), as recorded in the design notes.
@@ -88,7 +89,8 @@ First review
      - A current window that started before wake cycle 15 held two bandgap periods, and a
        plain difference read the droop 7% low.
      - low
-     - iavg over the 256 us from wake cycle 20, and droop as the fitted slope times 256 us.
+     - iavg over the 256 us from wake cycle 20 (27 since the filtered tail, after the wake
+       sample's bg_en falls), and droop as the fitted slope times 256 us.
      - ``tests/test_measure.py`` on synthetic records with known plateaus and slope, and on
        records too short for the window.
    * - DR9
@@ -285,3 +287,55 @@ Review of the changed plan
      - Each run's ``cells.spice`` names the extracted core. ``make datasheet`` tags every row
        from it and stops if a row of an extracted bench ran on the schematic core
        (``tests/test_datasheet.py``, on a run tree whose core is schematic).
+
+Review of the drawn core
+------------------------
+
+The first generation, drawn, extracted and signed off, was read with its sign-off reports, its
+netlists leaf by leaf, its waveforms and a noise spectrum of the tracking state. The rows below
+are those that the filtered sample and the tidy-up answer; the start-up, matching and buffer rows
+of the same review are answered by the rest of the second generation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The sampled-noise row's ``out_of_reach`` held three sentences, which sign-off reads as
+       files that do not exist, so the row could never stand at a release.
+     - high
+     - The row is met by the filtered sample (D2) and the entry is removed. A later
+       ``out_of_reach`` names three committed records of the attempts.
+     - Row ``sampled_noise`` of ``signoff/canvell.toml``, met at every corner in
+       ``signoff run signoff/canvell.toml`` of 2026-12-25 15:00 UTC: 190, 174 and 211 uV rms at tt, ss and ff (schematic).
+   * - D2
+     - Sampled noise of 363, 320 and 414 uV rms at tt, ss and ff sent 29, 16 and 48 of the
+       model's 500 seeded wake-ups outside 1 mV of the value held after the first refresh.
+     - high
+     - Every sample ends with a ten-cycle tail through Rf (seven res_xhigh_po units, 442 kohm
+       at tt) after a fast part through the bypass S1f, which phi_fast from the sequencer
+       closes. The tails are ten cycles, not the plan's eight, because the bandgap's output
+       resistance lengthens the tail at ss (design notes, Sample path, second generation).
+     - ``noise`` bench, rows ``sampled_noise`` and ``sampled_noise_uv`` (stretch, missed, in
+       ``signoff/pending``); ``make model``: 0, 0 and 0 of 500 seeded wake-ups miss at tt, ss
+       and ff (model, ``doc/model_records.md``). The logic benches check phi_fast low for the
+       whole tail and S3 apart from S1, S1f and S2 at every cycle (``tests/test_logic.py``).
+   * - D8
+     - ``measure/cli.py`` was used only by its own tests, ``scripts/patched_run.sh`` by
+       nothing, and ``scripts/datasheet.py`` had grown to 883 lines.
+     - low
+     - The first two are removed; the datasheet script has one function a table or plot
+       (739 lines), and every row, tag and plot of the datasheet stays.
+     - The tree; ``tests/test_datasheet.py`` on its recorded run trees.
+   * - S4
+     - Four fast cycles at a refresh leave the repair row without margin.
+     - medium
+     - Six fast cycles at each refresh (frame cycles 239 to 244) before the ten-cycle tail,
+       and the project's repair row at 0.15 mV, a quarter below 0.2 mV.
+     - ``repair`` bench, row ``repair_error_mv`` at ss: 0.014 mV in ``signoff run signoff/canvell.toml`` of 2026-12-25 15:00 UTC
+       (extracted).

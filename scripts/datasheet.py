@@ -453,11 +453,12 @@ def plot_refresh(judged, path, source):
     shown = (frame.time >= start) & (frame.time <= frame.held_time)
     time_us = (frame.time[shown] - frame.cycle0) * 1e6
     nodes = {name: frame.signal(f"v({name})")[shown]
-             for name in ("vref", "xdut.hold", "xdut.mid", "xdut.vbg", "bg_en", "phi_out", "phi_in", "phi_tie")}
+             for name in ("vref", "xdut.hold", "xdut.mid", "xdut.vbg", "bg_en", "phi_fast", "phi_out", "phi_in",
+                         "phi_tie")}
     held = frame.held(frame.signal("v(vref)"))
 
     figure, (levels, near, phases) = pyplot.subplots(3, 1, figsize=(8, 5), sharex=True,
-                                                    gridspec_kw={"height_ratios": [2, 2, 1.4]})
+                                                    gridspec_kw={"height_ratios": [2, 2, 1.7]})
     for name, label in (("xdut.vbg", "VBG"), ("xdut.mid", "MID"), ("xdut.hold", "HOLD"), ("vref", "VREF")):
         levels.plot(time_us, nodes[name], label=label)
     levels.set_ylabel("V")
@@ -467,11 +468,11 @@ def plot_refresh(judged, path, source):
     near.legend(loc="lower right", ncol=2)
     swing = max(1.2 * float(np.max(np.abs(nodes["vref"] - held))) * 1e3, 0.05)
     near.set(ylabel="minus held VREF (mV)", ylim=(-swing, swing))
-    phase_names = ("phi_tie", "phi_in", "phi_out", "bg_en")
+    phase_names = ("phi_tie", "phi_in", "phi_out", "phi_fast", "bg_en")
     for offset, name in enumerate(phase_names):
         level = nodes[name] / max(float(np.max(nodes[name])), 1e-9)
         phases.plot(time_us, 1.5 * offset + level, color="k", linewidth=1)
-    phases.set_yticks([1.5 * k + 0.5 for k in range(4)], phase_names)
+    phases.set_yticks([1.5 * k + 0.5 for k in range(len(phase_names))], phase_names)
     phases.grid(False)
     phases.set_xlabel("time from wake cycle 0 (us)")
     levels.set_title(title(f"First refresh at tt, macro bench, held VREF {held:.4f} V", entry["netlist"], source))
@@ -636,8 +637,9 @@ def write_datasheet(path, report, corners, judged, droop, capacitance, model, re
         if row["worst"] is None:
             out.append(f"The sampled noise (`{row['name']}`) is not run.")
         else:
-            out.append(f"The sampled noise frozen at each refresh is an estimate from `.noise` of the tracking "
-                       f"state through the sampling pole, not a transient figure. Its worst value is "
+            out.append(f"The sampled noise frozen at each refresh is an estimate from `.noise` of the filtered "
+                       f"tracking state, S2 closed with S1 through Rf and S1f open as in every sample's "
+                       f"tail, not a transient figure. Its worst value is "
                        f"{row['worst']['value']:.4g} uV rms at {where_text(row['worst']['where'])} against "
                        f"{limit_text(row)} ({row['status']}, {row['netlist']}).")
     out += ["", "### Model", ""]

@@ -5,12 +5,13 @@ Canvell is a duty-cycled 0.6 V sampled reference macro on SKY130. A Banba curren
 
 ```
  PD, CLK --> canvell_seq (SystemVerilog on VDDD)
-                 | bias_en  buf_en  bg_en  phi_out  phi_in  phi_tie  ready
+                 | bias_en buf_en bg_en phi_fast phi_out phi_in phi_tie ready
                  v
- bias_gen --ibias--> bgr_opamp <--> bgr_core --VBG--S1--MID--S2--HOLD--+--> vbuf --+--> VREF (10 pF)
-    |                    ^                             |               |           |
-    |                bgr_startup                       +-----S3 (tie)--|-----------+
-    +--ibias-------------------------------------------------------> vbuf    hold_cap 4 pF
+ bias_gen --ibias--> bgr_opamp <--> bgr_core --VBG--+--Rf--S1--+--MID--S2--HOLD--+--> vbuf --+--> VREF
+    |                    ^                          |          |         |       |           |   (10 pF)
+    |                bgr_startup                    +---S1f----+         +--S3---|-----------+
+    |                                                (bypass)                    hold_cap 4 pF
+    +--ibias------------------------------------------------------------> vbuf
 ```
 
 ## Pins
@@ -23,7 +24,7 @@ Canvell is a duty-cycled 0.6 V sampled reference macro on SKY130. A Banba curren
 | CLK | input | 1 MHz clock from the host, VDDD levels |
 | PD | input | power-down, active high, asynchronous; held high by the host until VDDA and VDDD are in range |
 | VREF | output | 0.600 V into 10 pF |
-| READY | output | low in power-down, high from wake cycle 17 |
+| READY | output | low in power-down, high from wake cycle 24, after the wake sample |
 
 ## Operating conditions
 
@@ -37,7 +38,7 @@ The macro is specified on VDDA and VDDD from 1.62 to 1.98 V and from 0 to 70 C. 
 
 ## Results
 
-The figures are from `signoff run signoff/canvell.toml` of 2026-12-25 11:41 UTC. Its verdict line is SIGNOFF OPEN. The run judged the lock checks (pass), the logic checks (n/a), the liberty checks (n/a), the arcs checks (n/a), the reference checks (n/a), the spec checks (open), the rebuilt checks (n/a), the goals checks (n/a), the faults checks (pass).
+The figures are from `signoff run signoff/canvell.toml` of 2026-12-25 15:00 UTC. Its verdict line is SIGNOFF PASS. The run judged the lock checks (pass), the logic checks (n/a), the liberty checks (n/a), the arcs checks (n/a), the reference checks (n/a), the spec checks (pass), the rebuilt checks (n/a), the goals checks (n/a), the faults checks (pass).
 
 Each figure is tagged with what was simulated, as read from its run folder's `cells.spice`:
 
@@ -51,38 +52,38 @@ The worst figure is the one with the least margin over the corners the row judge
 
 | row | figure | limit | worst | at | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
-| `tc_ppm` | Temperature coefficient of VREF, box method over 0 to 70 C, at each process corner | at most 80 ppm/C | 7.292 ppm/C | ff | 72.71 ppm/C | extracted | met |
-| `line_mv` | Line regulation of held VREF over 1.62 to 1.98 V | at most 3 mV | 0.1381 mV | ff | 2.862 mV | extracted | met |
-| `pedestal_mv` | Sampling pedestal, magnitude of held minus live output after the switch opens | at most 0.5 mV | 0.01803 mV | ff | 0.482 mV | extracted | met |
-| `droop_mv` | Droop of VREF over one 256 us hold at 70 C, magnitude | at most 0.2 mV at 70 C | 0.0009466 mV | ff, 70 C | 0.1991 mV | extracted | met |
-| `wake_us` | Cold wake-up, from power-down released to VREF within 1 mV of its final value (held after the first refresh) | at most 20 us | 14.41 us | ss | 5.59 us | extracted | met |
-| `iavg_ua` | Average analog supply current over one 256 us refresh period | at most 4 uA at tt | 3.38 uA | tt | 0.6199 uA | extracted | met |
-| `model_agree_pct` | Real-number model against transistors on the cold wake-up time, magnitude of the difference | at most 15 % | 11.44 % | ff | 3.561 % | model | met |
-| `vref_typ` | Held VREF after a cold wake-up and one refresh, typical corner | 0.59 to 0.61 V at tt | 0.6001 V | tt | 0.009922 V | extracted | met |
-| `vref` | Held VREF after a cold wake-up and one refresh, every corner | 0.582 to 0.618 V | 0.5992 V | ff | 0.01723 V | extracted | met |
+| `tc_ppm` | Temperature coefficient of VREF, box method over 0 to 70 C, at each process corner | at most 80 ppm/C | 7.316 ppm/C | ff | 72.68 ppm/C | extracted | met |
+| `line_mv` | Line regulation of held VREF over 1.62 to 1.98 V | at most 3 mV | 0.1547 mV | ss | 2.845 mV | extracted | met |
+| `pedestal_mv` | Sampling pedestal, magnitude of held minus live output after the switch opens | at most 0.5 mV | 0.04678 mV | tt | 0.4532 mV | extracted | met |
+| `droop_mv` | Droop of VREF over one 256 us hold at 70 C, magnitude | at most 0.2 mV at 70 C | 0.0009457 mV | ff, 70 C | 0.1991 mV | extracted | met |
+| `wake_us` | Cold wake-up, from power-down released to VREF within 1 mV of its final value (held after the first refresh) | at most 20 us | 14.4 us | ss | 5.597 us | extracted | met |
+| `iavg_ua` | Average analog supply current over one 256 us refresh period | at most 4 uA at tt | 3.38 uA | tt | 0.6197 uA | extracted | met |
+| `model_agree_pct` | Real-number model against transistors on the cold wake-up time, magnitude of the difference | at most 15 % | 12.09 % | ff | 2.912 % | model | met |
+| `vref_typ` | Held VREF after a cold wake-up and one refresh, typical corner | 0.59 to 0.61 V at tt | 0.6001 V | tt | 0.009875 V | extracted | met |
+| `vref` | Held VREF after a cold wake-up and one refresh, every corner | 0.582 to 0.618 V | 0.5993 V | ff | 0.01728 V | extracted | met |
 | `bgr_pm_deg` | Phase margin of the bandgap's op-amp loop, loaded as in the macro | at least 45 deg | 54.48 deg | ff | 9.482 deg | schematic | met |
 | `buf_pm_deg` | Phase margin of the output buffer as a follower into 10 pF | at least 45 deg | 59.38 deg | ff | 14.38 deg | schematic | met |
-| `bgr_start_us` | Bandgap start-up from off: enable to output within 1% of its final value | at most 10 us | 6.265 us | ss | 3.735 us | schematic | met |
+| `bgr_start_us` | Bandgap start-up from off: enable to output within 1% of its final value | at most 10 us | 6.279 us | ss | 3.721 us | schematic | met |
 | `bias_start_us` | Always-on bias start-up: enable to bias current within 5% of its final value | at most 10 us | 0.5804 us | ss | 9.42 us | schematic | met |
 | `logic_failures` | Sequencer: failed checks of the Icarus reset test and the self-checking bench around the model | at most 0 at tt | 0 | tt | 0 | RTL | met |
-| `flow_setup_slack_ns` | Sequencer after the stock OpenROAD flow on sky130_fd_sc_hd: worst setup slack, slow and fast, 5% derate | at least 0 ns at tt | 99 ns | tt | 99 ns | routed gates | met |
-| `flow_hold_slack_ns` | Sequencer after the stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 ns at tt | 0.213 ns | tt | 0.213 ns | routed gates | met |
+| `flow_setup_slack_ns` | Sequencer after the stock OpenROAD flow on sky130_fd_sc_hd: worst setup slack, slow and fast, 5% derate | at least 0 ns at tt | 98.95 ns | tt | 98.95 ns | routed gates | met |
+| `flow_hold_slack_ns` | Sequencer after the stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 ns at tt | 0.208 ns | tt | 0.208 ns | routed gates | met |
 | `flow_violations` | Sequencer after the stock OpenROAD flow: routing DRC markers, antenna violations and open nets | at most 0 at tt | 0 | tt | 0 | routed gates | met |
 
 ### Project rows
 
 | row | figure | limit | worst | at | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
-| `refresh_glitch_mv` | VREF across the first refresh, from bg_en rising to 20 us after S2 opens, against its held value | at most 1 mV | 0.2558 mV | ff | 0.7442 mV | extracted | met |
+| `refresh_glitch_mv` | VREF across the first refresh, from bg_en rising to 20 us after S2 opens, against its held value | at most 1 mV | 0.6551 mV | ss | 0.3449 mV | extracted | met |
 | `leak_gmin_pct` | Change of the larger S2 junction's current into HOLD at 70 C between gmin 1e-15 and 1e-16 S | at most 10 % at ff | 0.7526 % | ff | 9.247 % | schematic | met |
 | `leak_junction_rise` | Current of the larger S2 junction on HOLD at 70 C over its current at 27 C, by magnitude | at least 10 | 57.57 | tt | 47.57 | schematic | met |
-| `repair_error_mv` | Held VREF after one refresh, HOLD set 30 mV low in the hold before, against the undisturbed run | at most 0.2 mV at ss | 0.1956 mV | ss | 0.004354 mV | extracted | met |
-| `model_wake_us` | Cold wake-up of the real-number model fitted at the corner, PD released to VREF within 1 mV of its held value | at most 20 us | 14.09 us | ss | 5.908 us | model | met |
-| `ramp_wake_us` | Cold wake-up after PD was held through a 100 us supply ramp | at most 20 us | 13.85 us | ss | 6.152 us | extracted | met |
-| `vref_hot` | Held VREF after a cold wake-up and one refresh at 70 C, every corner | 0.582 to 0.618 V at 70 C | 0.5992 V | ff, 70 C | 0.01723 V | extracted | met |
-| `bgr_restart_peak_pct` | VBG's peak after bg_en rises with the bias on, S1 open and S3 closed as at a refresh, above its final value | at most 10 % | 2.989 % | ff | 7.011 % | schematic | met |
-| `bgr_zero_release_us` | Bandgap released from a held zero state (both diodes off, the op-amp holding the mirror off) to VBG within 1% | at most 10 us | 7.403 us | ss | 2.597 us | schematic | met |
-| `sampled_noise` | Sampled noise frozen at each refresh, rms, estimate from .noise, for the wake-up band of 1 mV | at most 240 uV | 413.6 uV | ff | -173.6 uV | schematic | missed |
+| `repair_error_mv` | Held VREF after one refresh, HOLD set 30 mV low in the hold before, against the undisturbed run | at most 0.15 mV at ss | 0.01436 mV | ss | 0.1356 mV | extracted | met |
+| `model_wake_us` | Cold wake-up of the real-number model fitted at the corner, PD released to VREF within 1 mV of its held value | at most 20 us | 14.59 us | ss | 5.413 us | model | met |
+| `ramp_wake_us` | Cold wake-up after PD was held through a 100 us supply ramp | at most 20 us | 13.84 us | ss | 6.16 us | extracted | met |
+| `vref_hot` | Held VREF after a cold wake-up and one refresh at 70 C, every corner | 0.582 to 0.618 V at 70 C | 0.5993 V | ff, 70 C | 0.01728 V | extracted | met |
+| `bgr_restart_peak_pct` | VBG's peak after bg_en rises with the bias on, S1 open and S3 closed as at a refresh, above its final value | at most 10 % | 2.733 % | ff | 7.267 % | schematic | met |
+| `bgr_zero_release_us` | Bandgap released from a held zero state (both diodes off, the op-amp holding the mirror off) to VBG within 1% | at most 10 us | 7.406 us | ss | 2.594 us | schematic | met |
+| `sampled_noise` | Sampled noise frozen at each refresh, rms, estimate from .noise, for the wake-up band of 1 mV | at most 240 uV | 210.9 uV | ff | 29.05 uV | schematic | met |
 
 ### Stretch rows
 
@@ -90,9 +91,9 @@ Stretch rows gate nothing.
 
 | row | figure | limit | worst | at | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
-| `tc_ppm_stretch` | Temperature coefficient of VREF, box method over 0 to 70 C, stretch goal | at most 40 ppm/C | 7.292 ppm/C | ff | 32.71 ppm/C | extracted | met |
-| `vref_3sigma` | VREF spread from mismatch, fixed seeds, schematic: 3 sigma within 25 mV (sigma at most 8.333 mV) | at most 8.333 mV | 10.94 mV | tt, sigma of 30 samples | -2.603 mV | schematic | missed |
-| `sampled_noise_uv` | Sampled noise frozen at each refresh, rms, estimate from .noise against the plan's budget | at most 150 uV | 413.6 uV | ff | -263.6 uV | schematic | missed |
+| `tc_ppm_stretch` | Temperature coefficient of VREF, box method over 0 to 70 C, stretch goal | at most 40 ppm/C | 7.316 ppm/C | ff | 32.68 ppm/C | extracted | met |
+| `vref_3sigma` | VREF spread from mismatch, fixed seeds, schematic: 3 sigma within 25 mV (sigma at most 8.333 mV) | at most 8.333 mV | 10.58 mV | tt, sigma of 30 samples | -2.251 mV | schematic | missed |
+| `sampled_noise_uv` | Sampled noise frozen at each refresh, rms, estimate from .noise against the plan's budget | at most 150 uV | 210.9 uV | ff | -60.95 uV | schematic | missed |
 
 ### Droop
 
@@ -100,23 +101,23 @@ The droop is the simulated one, fitted over the first hold at 70 C. Beside it st
 
 | corner | simulated droop (uV) | S2 n junction (fA) | S2 p junction (fA) | bound (uV) |
 |---|---|---|---|---|
-| tt, 70 C | 0.07313 (extracted) | -71.75 (schematic) | 66.85 (schematic) | 4.592 |
-| ss, 70 C | 0.2723 (extracted) | -71.75 (schematic) | 66.67 (schematic) | 4.592 |
-| ff, 70 C | 0.9466 (extracted) | -71.75 (schematic) | 67.03 (schematic) | 4.592 |
+| tt, 70 C | 0.07373 (extracted) | -71.75 (schematic) | 66.85 (schematic) | 4.592 |
+| ss, 70 C | 0.2746 (extracted) | -71.75 (schematic) | 66.67 (schematic) | 4.592 |
+| ff, 70 C | 0.9457 (extracted) | -71.75 (schematic) | 67.03 (schematic) | 4.592 |
 
 The two junctions leak in opposite directions, so the simulated droop stays below the bound of the larger alone.
 
 ### Sampled noise
 
-The sampled noise frozen at each refresh is an estimate from `.noise` of the tracking state through the sampling pole, not a transient figure. Its worst value is 413.6 uV rms at ff against at most 240 uV (missed, schematic).
+The sampled noise frozen at each refresh is an estimate from `.noise` of the filtered tracking state, S2 closed with S1 through Rf and S1f open as in every sample's tail, not a transient figure. Its worst value is 210.9 uV rms at ff against at most 240 uV (met, schematic).
 
 ### Model
 
-The model's records are from `make model` of 2026-12-25 12:09 UTC:
+The model's records are from `make model` of 2026-12-25 14:45 UTC:
 
 > # Real-number model records
 >
-> Generated by `make model` (scripts/model_records.py) on 2026-12-25 12:07 UTC. Every figure below comes from
+> Generated by `make model` (scripts/model_records.py) on 2026-12-25 14:43 UTC. Every figure below comes from
 > the real-number model (model/canvell_model.sv, run in Verilator) with the parameters that the
 > model bench fitted at each corner (`signoff sim signoff/canvell.toml model --corner C`), except
 > the transistor wake-up, which that bench simulated on the extracted core, and the sampled noise,
@@ -126,16 +127,16 @@ The model's records are from `make model` of 2026-12-25 12:09 UTC:
 >
 > ## Fit and cold wake-up
 >
-> | corner | model wake-up (us) | transistor wake-up (us) | difference (%) | VBG (V) | R4 Cs (us) | Cs (pF) | buffer slew (V/us) | sampled noise (uV rms) |
-> |---|---|---|---|---|---|---|---|---|
-> | tt | 10.61 | 10.26 | 3.3 | 0.6001 | 0.549 | 4.00 | 0.121 | 363 |
-> | ss | 14.09 | 14.41 | 2.2 | 0.6001 | 0.807 | 4.50 | 0.082 | 320 |
-> | ff | 8.50 | 7.62 | 11.4 | 0.5997 | 0.708 | 3.53 | 0.190 | 414 |
+> | corner | model wake-up (us) | transistor wake-up (us) | difference (%) | VBG (V) | fast tracking (us) | filtered tail (us) | Cs (pF) | buffer slew (V/us) | sampled noise (uV rms) |
+> |---|---|---|---|---|---|---|---|---|---|
+> | tt | 10.62 | 10.28 | 3.3 | 0.6001 | 0.552 | 2.619 | 4.00 | 0.121 | 190 |
+> | ss | 14.59 | 14.40 | 1.3 | 0.6001 | 1.205 | 3.524 | 4.50 | 0.082 | 174 |
+> | ff | 8.54 | 7.62 | 12.1 | 0.5997 | 0.706 | 1.788 | 3.53 | 0.190 | 211 |
 >
 > ## Hold over 200 frames
 >
-> Droop is VREF's change over each hold, from 5 us after S2 opens to 20 us before the next
-> sample. The refresh step is VREF 5 us after a refresh against the end of the hold before it.
+> Droop is VREF's change over each hold, from 5 us after S2 opens to the cycle before the next
+> refresh's bg_en rises. The refresh step is VREF 5 us after a refresh against the end of the hold before it.
 > The spread is the largest minus the smallest held VREF over the record. The noise step is off,
 > so every frame repeats the first: each refresh undoes exactly the droop before it, and the
 > spread is one frame's droop. A droop that grew from frame to frame would show here.
@@ -145,9 +146,9 @@ The model's records are from `make model` of 2026-12-25 12:09 UTC:
 > | tt | 0 | 0.225 | 0.225 | 0.225 | 0.225 |
 > | tt | 27 | 0.250 | 0.250 | 0.250 | 0.250 |
 > | tt | 70 | 0.063 | -0.063 | 0.063 | 0.063 |
-> | ss | 0 | 0.024 | 0.024 | 0.024 | 0.024 |
-> | ss | 27 | 0.038 | 0.038 | 0.038 | 0.038 |
-> | ss | 70 | 0.240 | -0.240 | 0.240 | 0.240 |
+> | ss | 0 | 0.024 | 0.024 | 0.024 | 0.027 |
+> | ss | 27 | 0.038 | 0.038 | 0.038 | 0.041 |
+> | ss | 70 | 0.240 | -0.240 | 0.243 | 0.243 |
 > | ff | 0 | 1.183 | 1.183 | 1.183 | 1.183 |
 > | ff | 27 | 1.221 | 1.221 | 1.221 | 1.221 |
 > | ff | 70 | 0.867 | 0.867 | 0.867 | 0.867 |
@@ -155,13 +156,14 @@ The model's records are from `make model` of 2026-12-25 12:09 UTC:
 > ## 500 wake-ups with the sampled noise on
 >
 > Seed 1. Each wake-up follows 40 us of power-down. A wake-up misses when VREF 20 us after PD
-> falls is more than 1 mV from the value held after the first refresh, two independent noise samples.
+> falls is more than 1 mV from the value held after the first refresh. At 20 us the wake sample is
+> still on its filtered tail, so the difference holds one noise sample, the first refresh's.
 >
 > | corner | noise (uV rms) | misses | share (%) | largest difference (mV) | rms difference (uV) |
 > |---|---|---|---|---|---|
-> | tt | 363 | 29 of 500 | 5.8 | 1.861 | 521 |
-> | ss | 320 | 16 of 500 | 3.2 | 1.613 | 447 |
-> | ff | 414 | 48 of 500 | 9.6 | 2.139 | 602 |
+> | tt | 190 | 0 of 500 | 0.0 | 0.729 | 195 |
+> | ss | 174 | 0 of 500 | 0.0 | 0.698 | 179 |
+> | ff | 211 | 0 of 500 | 0.0 | 0.798 | 216 |
 
 ## Plots
 
@@ -189,7 +191,7 @@ Held VREF over 200 frames at 70 C from the model: the first four holds, and the 
 
 The layout core holds bgr_core, bgr_opamp, bgr_startup, tswitch and hold_cap, placed and wired as one cell, `canvell_core`.
 
-`signoff run signoff/canvell_core.toml` of 2026-12-25 11:42 UTC ends SIGNOFF PASS, with drc, faults, lock, lvs, pex, spec passed. VBG of the core alone in its tracking state is 0.6001 V at tt, 0.6002 V at ss, 0.5997 V at ff (extracted).
+`signoff run signoff/canvell_core.toml` of 2026-12-25 14:31 UTC ends SIGNOFF PASS, with drc, faults, lock, lvs, pex, spec passed. VBG of the core alone in its tracking state is 0.6001 V at tt, 0.6002 V at ss, 0.5997 V at ff (extracted).
 
 ![canvell_core layout](canvell_core.png)
 
@@ -198,8 +200,8 @@ The layout core holds bgr_core, bgr_opamp, bgr_startup, tswitch and hold_cap, pl
 The pending list reads:
 
 ```
-canvell:spec:sampled_noise    missed after three recorded attempts (design notes, Bandgap, second cut): best figure 414 uV rms at ff (363 at tt, 320 at ss) against 240; the bias line's noise mirrored into the op-amp's sink and the input pair set it, and the fixes tried cost the cold start
-vref_3sigma_stretch    missed after three recorded attempts (design notes, Bandgap, second cut): sigma of VREF over 30 fixed seeds is 10.9 mV at tt against 8.333 (VBG 10.6, vbuf 1.9); the op-amp's low-threshold input pair gives most of VBG's spread
-sampled_noise_stretch    missed: the plan's 150 uV rms stretch figure, best 320 uV at ss
-restart_mismatch    open: over the 30 fixed mismatch seeds at tt, 27 samples restart within 10% of VBG's final value and three overshoot by 11%, 23% and 61% (signoff sim signoff/canvell.toml startup --corner tt --samples 30)
+vref_3sigma_stretch    missed after three recorded attempts (design notes, Bandgap, second cut): sigma of VREF over 30 fixed seeds is 10.6 mV at tt against 8.333, VBG 10.2 and VREF minus VBG 2.4 (mc bench, schematic, signoff run signoff/canvell.toml of 2026-12-25 14:49 UTC); the op-amp's low-threshold input pair gives most of VBG's spread
+sampled_noise_stretch    missed: the plan's 150 uV rms stretch figure; the filtered sample gives 211 uV rms at ff, 190 at tt and 174 at ss (noise bench, schematic, signoff run signoff/canvell.toml of 2026-12-25 14:49 UTC)
+restart_mismatch    open: over the 30 fixed mismatch seeds at tt, 27 samples restart within 10% of VBG's final value and three overshoot by 11%, 23% and 61% (signoff sim signoff/canvell.toml startup --corner tt --samples 30); the current-sensing start-up of the second generation is to close it
+hard_macro    not built yet: vbuf, bias_gen and the sequencer have no layout, so there is no macro GDS or LEF (architecture, Layout)
 ```

@@ -34,7 +34,8 @@ kept in the project. The entries on the second cut of the bandgap follow those o
 ## Sequencer
 
 - **phi_out stayed high at cycle 0 of later frames** in the first RTL, from a misread refresh
-  table. The bench's S2-before-S1 check caught it; phi_out is now high for cycles 249 to 255.
+  table. The bench's S2-before-S1 check caught it; phi_out is now high from refresh cycle 239
+  to the frame's last cycle.
 - **Icarus 13's `$isunknown` is wrong on concatenations** (it returns 1 for known bits). The
   benches test `(^vector) === 1'bx` instead.
 - **PD high at power-up gave no edge** with a variable initialiser, so the flops stayed unknown.
@@ -211,6 +212,32 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
   scatter by about a quarter), the rest of the bandgap at about 7 mV. The stretch row stays missed
   until the pair gains area without false states. Eight low-threshold units a
   side put some mismatch samples in false states and were not kept.
+
+## Sample path, second generation
+
+- **Eight-cycle tails held two tail constants at ss, not 2.4.** The first filtered schedule ended
+  each sample with eight cycles through Rf of eight res_xhigh_po units (505 kohm at tt). The macro
+  run at ss (`signoff sim signoff/canvell.toml macro --corner ss`, extracted core) read HOLD's tail
+  time constant at 4.1 us: the bandgap's output resistance adds about 300 kohm at ss, and the
+  resistor sheet is 23% above typical at ss and 0 C. Fix: Rf of seven units (442 kohm at tt) and
+  ten-cycle tails. The wake sample's S2 opens at wake cycle 23 and each refresh's at frame cycle
+  255, with bg_en rising at cycle 236, so the bandgap still runs 22 cycles a frame. The model
+  bench fits the tail at 2.62 us at tt, 3.52 us at ss and 1.79 us at ff (`make model`, extracted
+  core), so ten cycles are 2.8 tail constants at ss.
+- **The refresh glitch at ss grew from 0.12 to 0.66 mV** (the first generation's sign-off run of
+  2026-12-25 11:41 UTC against this one). S2 now closes three cycles after
+  bg_en rises, where the first generation waited thirteen, and at ss VBG's restart is still
+  0.9 mV low then and creeps up over the next 6 us; HOLD and VREF follow it
+  (`signoff run signoff/canvell.toml` of 2026-12-25 15:00 UTC, macro bench, extracted core). The
+  project's row of 1 mV is met, and the held value is not moved, because the tail ends ten
+  cycles later. Raising bg_en earlier would cost bandgap current in every frame, so it was left.
+- **Rf size for the noise row, three attempts.** The noise bench (leaf schematics, filtered
+  tracking state) in uV rms at tt, ss and ff: six units (379 kohm) 200, 183, 223; seven units
+  (442 kohm) 190, 174, 211; eight units (505 kohm) 182, 168, 201. Seven units meet the row of 240
+  at every corner with the ten-cycle tails; eight would hold ten cycles to 2.45 of their 4.1 us
+  tail constants at ss, almost no margin over 2.4, and none reaches the stretch figure of 150. The kit's res_xhigh_po makes no
+  thermal noise in `.noise`, so each Rf unit gets the same body-noise shunt as the bandgap's
+  resistors.
 
 ## Hold leakage
 
