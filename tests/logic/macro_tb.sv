@@ -94,8 +94,6 @@ module macro_tb;
 
   // SAMPLE CHECK
   // Outputs are sampled at the falling edge, half a cycle after they change.
-  bit         window = 1'b0;     // a PD pulse is being watched
-  bit         match_new, match_old;
   bit         reading_held = 1'b0;
   bit         pd_seen = 1'b1;    // PD high at or since the last sample
   int         wake_cycle;
@@ -144,19 +142,7 @@ module macro_tb;
 
   task automatic pulse_run(input int at_cycle, input realtime width);
     run_case = $sformatf("PD pulse of %0.1f ns at wake cycle %0d", width, at_cycle);
-    wake_to_cycle(at_cycle);
-    #(PulseOffset - 1.0);
-    old_edges = wake_edges;
-    match_old = 1'b1;
-    match_new = 1'b1;
-    window = 1'b1;
-    pd = 1'b1;
-    #(width) pd = 1'b0;
-    repeat (PulseWatch) @(posedge clk);
-    @(negedge clk);
-
-    // after the sampler has taken this edge
-    #1 window = 1'b0;
+    pd_pulse(at_cycle, PulseOffset, width, PulseWatch);
     pulse_runs++;
     if (match_new) restarts++;
     else if (match_old) ignored++;

@@ -31,10 +31,8 @@ module seq_tb;
 
   `include "sequencer_bench.svh"
 
-  // PD pulse or output clear window
-  bit window = 1'b0;
+  // output clear under way; the PD pulse's window and timelines are in the shared bench
   bit clearing = 1'b0;
-  bit match_old, match_new;
   int pulse_runs = 0;
   int restarts = 0;
 
@@ -92,18 +90,7 @@ module seq_tb;
 
   // STIMULUS
   task automatic pulse_run(input int at_cycle, input realtime offset, input realtime width);
-    wake_to_cycle(at_cycle);
-    #(offset - 1.0);
-    old_edges = wake_edges;
-    match_old = 1'b1;
-    match_new = 1'b1;
-    window = 1'b1;
-    pd = 1'b1;
-    #(width) pd = 1'b0;
-    repeat (PulseSettle) @(posedge clk);
-    @(negedge clk);
-
-    window = 1'b0;
+    pd_pulse(at_cycle, offset, width, PulseSettle);
     pulse_runs++;
     if (match_new) restarts++;
     if (!match_old && !match_new)
@@ -144,8 +131,7 @@ module seq_tb;
     clearing = 1'b0;
     repeat (PulseSettle) @(posedge clk);
     @(negedge clk);
-
-    window = 1'b0;
+    #1 window = 1'b0;
     clear_runs++;
     if (!match_new)
       fail($sformatf("output flops cleared for %0.1f ns at wake cycle %0d, %0.1f ns after the edge: not a whole wake-up",

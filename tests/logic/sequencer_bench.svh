@@ -84,3 +84,26 @@ task automatic wake_to_cycle(input int at_cycle);
   end while (wake_edges - SyncEdges != at_cycle && guard < 2 * FrameCycles);
   if (guard >= 2 * FrameCycles) fail($sformatf("wake cycle %0d never reached", at_cycle));
 endtask
+
+// PD PULSE
+// Raises PD for width, offset after the rising edge that starts wake cycle at_cycle, and
+// watches settle rising edges with both timelines armed. While window is high the sample
+// check only narrows match_old (the pulse had no effect) and match_new (a whole wake-up
+// from the pulse), which the caller then judges.
+bit window = 1'b0;
+bit match_old, match_new;
+
+task automatic pd_pulse(input int at_cycle, input realtime offset, input realtime width, input int settle);
+  wake_to_cycle(at_cycle);
+  #(offset - 1.0);
+  old_edges = wake_edges;
+  match_old = 1'b1;
+  match_new = 1'b1;
+  window = 1'b1;
+  pd = 1'b1;
+  #(width) pd = 1'b0;
+  repeat (settle) @(posedge clk);
+  @(negedge clk);
+  // after the sample check has taken this edge
+  #1 window = 1'b0;
+endtask
