@@ -177,19 +177,19 @@ C {lab_pin.sym} 2820 -330 0 1 {name=lf1 lab=VDDA}
 C {lab_pin.sym} 2780 -300 0 0 {name=lf2 lab=phi_fast}
 C {lab_pin.sym} 2820 -270 0 1 {name=lf3 lab=fast_inv}
 C {lab_pin.sym} 2820 -300 0 1 {name=lf4 lab=VDDA}
-T {as MD1} 8360 -250 0 0 0.15 0.15 {}
+T {as MD1} 2760 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MD20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=lf5 lab=fast_inv}
 C {lab_pin.sym} 2780 0 0 0 {name=lf6 lab=phi_fast}
 C {lab_pin.sym} 2820 30 0 1 {name=lf7 lab=VSS}
 C {lab_pin.sym} 2820 0 0 1 {name=lf8 lab=VSS}
-T {as MD2} 5560 50 0 0 0.15 0.15 {}
+T {as MD2} 2760 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=MD21 L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -330 0 1 {name=lf9 lab=VDDA}
 C {lab_pin.sym} 2980 -300 0 0 {name=lf10 lab=fast_inv}
 C {lab_pin.sym} 3020 -270 0 1 {name=lf11 lab=fast_gate}
 C {lab_pin.sym} 3020 -300 0 1 {name=lf12 lab=VDDA}
-T {as MD3} 5760 -250 0 0 0.15 0.15 {}
+T {as MD3} 2960 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MD22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=lf13 lab=fast_gate}
 C {lab_pin.sym} 2980 0 0 0 {name=lf14 lab=fast_inv}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 3220 -330 0 1 {name=lf17 lab=fast_inv}
 C {lab_pin.sym} 3180 -300 0 0 {name=lf18 lab=VSS}
 C {lab_pin.sym} 3220 -270 0 1 {name=lf19 lab=fast_gate_n}
 C {lab_pin.sym} 3220 -300 0 1 {name=lf20 lab=VDDA}
-T {as MD6} 8760 -250 0 0 0.15 0.15 {}
+T {as MD6} 3160 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MD23 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=lf21 lab=fast_gate_n}
 C {lab_pin.sym} 3180 0 0 0 {name=lf22 lab=VDDA}
@@ -226,7 +226,7 @@ width costs no pedestal} 3360 50 0 0 0.15 0.15 {}
 T {Rf FILTER} 3760 -400 0 0 0.4 0.4 {}
 T {Seven units of res_xhigh_po, 442 kohm at tt. The held noise stays under 240 uV rms at the
 low-resistor corner, and at ss the tail's time constant, with the bandgap's own output resistance
-of about 300 kohm, stays under 4 us, so the ten-cycle tail holds 2.4 of them. Drawn away from the phase lines.} 3760 -360 0 0 0.15 0.15 {}
+added, is fitted at 3.5 us on the extracted core, so the ten-cycle tail holds 2.8 of them. Drawn away from the phase lines.} 3760 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 3800 -200 0 0 {name=RF1 W=0.69 L=20 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 -230 0 1 {name=lr1 lab=vbg}
 C {lab_pin.sym} 3800 -170 0 1 {name=lr2 lab=rf_1}
