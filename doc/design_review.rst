@@ -168,10 +168,11 @@ sign-off run. Every figure below is from the schematic unless it says extracted,
        rises through its starved PMOS into 0.9 pF, so it stays quiet at a refresh. The gate pull
        of the first cut is gone.
      - ``startup`` bench, restart with S1 open and S3 closed, project row
-       ``bgr_restart_peak_pct`` (at most 10%): 0% at tt and ss, 3.0% at ff. Over the 30 fixed
-       mismatch seeds at tt (``signoff sim signoff/canvell.toml startup --samples 30``), 27
-       samples restart within 10% and three overshoot by 11%, 23% and 61%; this stands in
-       ``signoff/pending``.
+       ``bgr_restart_peak_pct`` (at most 10%): 0% at tt and ss, 2.7% at ff
+       (``signoff run signoff/canvell.toml`` of 2026-12-25 15:00 UTC, schematic). Over the 30
+       fixed mismatch seeds at tt (``signoff sim signoff/canvell.toml startup --samples 30``),
+       29 samples restart within 10% and one overshoots by 19.8% with the filtered sample
+       (three by 11%, 23% and 61% before it); this stands in ``signoff/pending``.
    * - C2
      - VREF sigma of 16.3 mV over 30 seeds against the stretch figure of 8.33 mV.
      - high
@@ -292,9 +293,10 @@ Review of the drawn core
 ------------------------
 
 The first generation, drawn, extracted and signed off, was read with its sign-off reports, its
-netlists leaf by leaf, its waveforms and a noise spectrum of the tracking state. The rows below
-are those that the filtered sample and the tidy-up answer; the start-up, matching and buffer rows
-of the same review are answered by the rest of the second generation.
+netlists leaf by leaf, its waveforms and a noise spectrum of the tracking state; the items
+marked S come from a reading of the second generation's plan. The filtered sample and the tidy-up
+answer D1, D2, D8 and S4. The other items are not built yet: they have no fix in the project and no
+test covers them, and ``signoff/pending`` lists them.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +341,53 @@ of the same review are answered by the rest of the second generation.
        and the project's repair row at 0.15 mV, a quarter below 0.2 mV.
      - ``repair`` bench, row ``repair_error_mv`` at ss: 0.014 mV in ``signoff run signoff/canvell.toml`` of 2026-12-25 15:00 UTC
        (extracted).
+   * - D3
+     - Three of 30 mismatch samples overshoot at a refresh restart, because the start-up's voltage sense fires late from a low state with a equal to b.
+     - medium
+     - Not built yet.
+     - Nothing yet; ``restart_mismatch`` in ``signoff/pending``.
+   * - D4
+     - VREF overshoots its held value at every cold wake-up while vbuf recharges its Miller capacitor after slewing, and no row bounds the peak.
+     - medium
+     - Not built yet.
+     - Nothing yet; ``review_open`` in ``signoff/pending``.
+   * - D5
+     - Most of the average current is always on, in vbuf's output stage sized for the wake's slew.
+     - medium
+     - Not built yet.
+     - Nothing yet; ``review_open`` in ``signoff/pending``.
+   * - D6
+     - The untrimmed spread of VREF over 30 seeds misses the stretch row, and part of it falls outside the every-corner window.
+     - medium
+     - Not built yet.
+     - Nothing yet; ``vref_3sigma_stretch`` in ``signoff/pending``.
+   * - D7
+     - vbuf, bias_gen and the sequencer have no layout, so there is no macro GDS or LEF.
+     - low
+     - Not built yet.
+     - Nothing yet; ``hard_macro`` in ``signoff/pending``.
+   * - D9
+     - A VDDA step during hold moves the held value through vbuf's tail node and its input pair's gate capacitance.
+     - low
+     - Not built yet.
+     - Nothing yet; ``review_open`` in ``signoff/pending``.
+   * - S1
+     - A start-up current sense referenced to a quarter of the bias current would read the low state as running.
+     - high
+     - Not built yet.
+     - Nothing yet; ``review_open`` in ``signoff/pending``.
+   * - S2
+     - Releasing a boosted buffer bias during the wake-up would pull VREF down and slow the wake-up.
+     - high
+     - Not built yet.
+     - Nothing yet; ``review_open`` in ``signoff/pending``.
+   * - S3
+     - One nulling resistor cannot compensate the buffer in two bias states.
+     - medium
+     - Not built yet.
+     - Nothing yet; ``review_open`` in ``signoff/pending``.
+   * - S5
+     - The mismatch plan lay below the floor of the parts it leaves unchanged.
+     - low
+     - Not built yet.
+     - Nothing yet; ``review_open`` in ``signoff/pending``.

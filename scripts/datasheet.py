@@ -669,6 +669,8 @@ def write_datasheet(path, report, corners, judged, droop, capacitance, model, re
             "one cell, `canvell_core`.", "",
             core, "",
             f"![canvell_core layout]({os.path.relpath(layout, path.parent)})", "",
+            "The picture is drawn by `scripts/layout_png.py` from the GDS that the Tcl scripts in `layout/` "
+            "write (`make core`).", "",
             "## Open items", "",
             "The pending list reads:", "",
             "```", pending.rstrip(), "```", ""]

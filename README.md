@@ -155,3 +155,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `doc/` | datasheet and its plots, design review, design notes, the model's records, the crossing record and the core's layout picture |
 
 ![canvell_core layout](doc/canvell_core.png)
+
+The drawn core, pictured by `scripts/layout_png.py` from the GDS that the Tcl scripts in `layout/`
+write (`make core`).

@@ -195,13 +195,16 @@ The layout core holds bgr_core, bgr_opamp, bgr_startup, tswitch and hold_cap, pl
 
 ![canvell_core layout](canvell_core.png)
 
+The picture is drawn by `scripts/layout_png.py` from the GDS that the Tcl scripts in `layout/` write (`make core`).
+
 ## Open items
 
 The pending list reads:
 
 ```
-vref_3sigma_stretch    missed after three recorded attempts (design notes, Bandgap, second cut): sigma of VREF over 30 fixed seeds is 10.6 mV at tt against 8.333, VBG 10.2 and VREF minus VBG 2.4 (mc bench, schematic, signoff run signoff/canvell.toml of 2026-12-25 14:49 UTC); the op-amp's low-threshold input pair gives most of VBG's spread
-sampled_noise_stretch    missed: the plan's 150 uV rms stretch figure; the filtered sample gives 211 uV rms at ff, 190 at tt and 174 at ss (noise bench, schematic, signoff run signoff/canvell.toml of 2026-12-25 14:49 UTC)
-restart_mismatch    open: over the 30 fixed mismatch seeds at tt, 27 samples restart within 10% of VBG's final value and three overshoot by 11%, 23% and 61% (signoff sim signoff/canvell.toml startup --corner tt --samples 30); the current-sensing start-up of the second generation is to close it
+vref_3sigma_stretch    missed after three recorded attempts (design notes, Bandgap, second cut): sigma of VREF over 30 fixed seeds is 10.6 mV at tt against 8.333, VBG 10.2 and VREF minus VBG 2.4 (mc bench, schematic, signoff run signoff/canvell.toml of 2026-12-25 15:00 UTC); the op-amp's low-threshold input pair gives most of VBG's spread
+sampled_noise_stretch    missed: the plan's 150 uV rms stretch figure; the filtered sample gives 211 uV rms at ff, 190 at tt and 174 at ss (noise bench, schematic, signoff run signoff/canvell.toml of 2026-12-25 15:00 UTC)
+restart_mismatch    open: over the 30 fixed mismatch seeds at tt, 29 samples restart within 10% of VBG's final value (the largest 9.7%) and one overshoots by 19.8% (signoff sim signoff/canvell.toml startup --corner tt --samples 30, schematic, of 2026-12-25 on the filtered sample; 11%, 23% and 61% in three samples before it); the current-sensing start-up of the second generation is to close it
 hard_macro    not built yet: vbuf, bias_gen and the sequencer have no layout, so there is no macro GDS or LEF (architecture, Layout)
+review_open    not built yet: findings D4 (VREF's peak at a cold wake-up), D5 (always-on current), D9 (held value against a VDDA step), S1 (start-up current sense reference), S2 (no bias mode change in vbuf), S3 (one small-signal state for vbuf) and S5 (mismatch contributions) of the review of the drawn core and of the second generation's plan have no fix or test yet (design review, Review of the drawn core)
 ```

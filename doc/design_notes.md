@@ -172,7 +172,9 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
   a quarter the capacitance fires at every restart (97 to 177% at the nominal corners); a weaker
   injector (0.42/4 or 0.42/8) rescues more slowly and overshoots as much (up to 98%); injecting
   into a and b alike leaves the op-amp no difference to act on, so the held zero state is not
-  cleared within 30 us at ss. The case stays open in `signoff/pending`.
+  cleared within 30 us at ss. The case stays open in `signoff/pending`. Since tswitch gained Rf,
+  S1f and its driver, with nothing in the bandgap changed, the same seeds draw differently: the same
+  run on 2026-12-25 reads 29 samples within 10% (the largest 9.7%) and one at 19.8%.
 - **False operating points.** A plain `op` put node b at -504 V (the kit's res_xhigh_po), or the
   bias generator's output near VDDA with VBG at 1.68 V, and the choice flipped with small changes
   of the netlist (going straight to gmin stepping worked at tt, ss and ff for one netlist and
@@ -231,8 +233,9 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
   (`signoff run signoff/canvell.toml` of 2026-12-25 15:00 UTC, macro bench, extracted core). The
   project's row of 1 mV is met, and the held value is not moved, because the tail ends ten
   cycles later. Raising bg_en earlier would cost bandgap current in every frame, so it was left.
-- **Rf size for the noise row, three attempts.** The noise bench (leaf schematics, filtered
-  tracking state) in uV rms at tt, ss and ff: six units (379 kohm) 200, 183, 223; seven units
+- **Rf size for the noise row, three attempts.** The noise bench
+  (`signoff sim signoff/canvell.toml noise --corner C`, leaf schematics, filtered tracking state,
+  with six and eight units in a working copy of the schematic) in uV rms at tt, ss and ff: six units (379 kohm) 200, 183, 223; seven units
   (442 kohm) 190, 174, 211; eight units (505 kohm) 182, 168, 201. Seven units meet the row of 240
   at every corner with the ten-cycle tails; eight would hold ten cycles to 2.45 of their 4.1 us
   tail constants at ss, almost no margin over 2.4, and none reaches the stretch figure of 150. The kit's res_xhigh_po makes no
