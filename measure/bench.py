@@ -106,8 +106,13 @@ def macro(folder):
 def wake(folder):
     # The final value is the one held after the first refresh
     frame = Frame(folder / "wake.dat")
-    report("wake_us", frame.wake_time(frame.signal("v(vref)")) * 1e6)
+    vref = frame.signal("v(vref)")
+    report("wake_us", frame.wake_time(vref) * 1e6)
     report("wake_settled", frame.wake_settled)
+
+    # Peak above the final value from PD release until the refresh starts
+    awake = (frame.time >= frame.release) & (frame.time <= frame.cycle0 + BANDGAP_ON_CYCLE * CYCLE)
+    report("wake_peak_mv", max(float(np.max(vref[awake])) - frame.held(vref), 0.0) * 1e3)
 
 
 def line(folder):

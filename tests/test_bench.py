@@ -91,6 +91,18 @@ def test_wake_reads_settling_against_the_held_value(run_folder, capsys):
     assert figures_printed(capsys)["wake_us"] == pytest.approx(8.0, abs=0.11)
 
 
+@pytest.mark.parametrize("peak,expected", [(0.650, 50.0), (0.590, 0.0)])
+def test_wake_peak_above_the_held_value(run_folder, capsys, peak, expected):
+    time, pd, phi_in = cold_wake()
+    vref = np.where(time < RELEASE + 8e-6, 0.0, 0.6)
+    vref = np.where((time > RELEASE + 5e-6) & (time < RELEASE + 6e-6), peak, vref)
+    # a spike after the refresh starts is outside the wake-up
+    vref = np.where((time > CYCLE0 + 240 * CYCLE) & (time < CYCLE0 + 241 * CYCLE), 0.7, vref)
+    write_record(run_folder / "wake.dat", time, {"v(vref)": vref, "v(pd)": pd, "v(phi_in)": phi_in})
+    bench.wake(run_folder)
+    assert figures_printed(capsys)["wake_peak_mv"] == pytest.approx(expected, abs=1e-6)
+
+
 def test_wake_fails_when_vref_leaves_the_band_before_the_refresh(run_folder, capsys):
     time, pd, phi_in = cold_wake()
     vref = np.where(time < RELEASE + 8e-6, 0.0, 0.6)
