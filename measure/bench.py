@@ -97,6 +97,12 @@ def macro(folder):
     refresh = (time >= fit_end) & (time <= frame.held_time)
     report("refresh_glitch_mv", float(np.max(np.abs(vref[refresh] - frame.held(vref)))) * 1e3)
 
+    # READY against the held value at its rising edge
+    ready = frame.signal("v(ready)")
+    ready_rise = figures.rising_edge(time, ready, frame.release)
+    report("ready_us", (ready_rise - frame.release) * 1e6)
+    report("ready_error_mv", abs(np.interp(ready_rise, time, vref) - frame.held(vref)) * 1e3)
+
     # MID between S1 opening and S3 closing after the refresh
     mid = frame.signal("v(xdut.mid)")
     gap = (time >= frame.refresh_sample) & (time <= frame.refresh_sample + 3 * CYCLE)
@@ -113,6 +119,19 @@ def wake(folder):
     # Peak above the final value from PD release until the refresh starts
     awake = (frame.time >= frame.release) & (frame.time <= frame.cycle0 + BANDGAP_ON_CYCLE * CYCLE)
     report("wake_peak_mv", max(float(np.max(vref[awake])) - frame.held(vref), 0.0) * 1e3)
+
+
+def load(folder):
+    # The loaded macro against the same macro unloaded, each after its own first refresh
+    open_frame = Frame(folder / "load_open.dat")
+    loaded = Frame(folder / "load_1meg.dat")
+    open_vref = open_frame.signal("v(vref)")
+    loaded_vref = loaded.signal("v(vref)")
+    report("vref_open_v", open_frame.held(open_vref))
+    report("vref_loaded_v", loaded.held(loaded_vref))
+    report("load_reg_mv", abs(loaded.held(loaded_vref) - open_frame.held(open_vref)) * 1e3)
+    report("wake_us", loaded.wake_time(loaded_vref) * 1e6)
+    report("wake_settled", loaded.wake_settled)
 
 
 def line(folder):
@@ -336,7 +355,7 @@ def noise(folder):
     report("sampled_noise_uv", log_value(folder, "sampled_total") * 1e6)
 
 
-BENCHES = {"macro": macro, "wake": wake, "line": line, "tc": tc, "startup": startup, "leak": leak, "stab": stab, "repair": repair, "ramp": ramp, "noise": noise}
+BENCHES = {"macro": macro, "wake": wake, "load": load, "line": line, "tc": tc, "startup": startup, "leak": leak, "stab": stab, "repair": repair, "ramp": ramp, "noise": noise}
 
 
 def main(argv=None):

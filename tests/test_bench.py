@@ -70,11 +70,16 @@ def test_macro_figures_from_a_known_record(run_folder, capsys):
     live = 0.6010
     vref = np.where((time >= CYCLE0 + bench.BANDGAP_ON_CYCLE * CYCLE) & (time < refresh_sample), live, vref)
     supply = -np.where((time >= CYCLE0 + 236 * CYCLE) & (time < CYCLE0 + 258 * CYCLE), 12e-6, 2e-6)
+    # READY rises at 19 us from the release, with VREF 0.3 mV above the held value
+    ready = np.where(time >= RELEASE + 19e-6, HIGH, 0.0)
+    vref = np.where((time >= RELEASE + 18e-6) & (time < wake_sample), 0.6011, vref)
     write_record(run_folder / "macro.dat", time, {
         "v(vref)": vref, "i(vdda_host)": supply, "v(pd)": pd, "v(phi_in)": phi_in,
-        "v(xdut.hold)": vref, "v(xdut.vbg)": vref + 1e-6, "v(xdut.mid)": vref - 0.01})
+        "v(xdut.hold)": vref, "v(xdut.vbg)": vref + 1e-6, "v(xdut.mid)": vref - 0.01, "v(ready)": ready})
     bench.macro(run_folder)
     printed = figures_printed(capsys)
+    assert printed["ready_us"] == pytest.approx(19.0, abs=0.011)
+    assert printed["ready_error_mv"] == pytest.approx((0.6011 - 0.6008 - slope * 20e-6) * 1e3, rel=1e-4)
     assert printed["droop_mv"] == pytest.approx(0.1, rel=0.01)
     assert printed["pedestal_mv"] == pytest.approx(0.2, rel=0.02)
     assert printed["vref_v"] == pytest.approx(0.6008 + slope * 20e-6, abs=1e-6)
@@ -110,6 +115,27 @@ def test_wake_fails_when_vref_leaves_the_band_before_the_refresh(run_folder, cap
     write_record(run_folder / "wake.dat", time, {"v(vref)": vref, "v(pd)": pd, "v(phi_in)": phi_in})
     bench.wake(run_folder)
     assert figures_printed(capsys)["wake_us"] == pytest.approx(101e-6 * 1e6 - RELEASE * 1e6, abs=0.11)
+
+
+# LOAD
+@pytest.mark.parametrize("open_level,loaded_level", [(0.6004, 0.5996), (0.5996, 0.6004)])
+def test_load_regulation_and_the_loaded_wake(run_folder, capsys, open_level, loaded_level):
+    time, pd, phi_in = cold_wake()
+    for name, level, settle in (("load_open.dat", open_level, 6e-6), ("load_1meg.dat", loaded_level, 9e-6)):
+        vref = np.where(time < RELEASE + settle, 0.0, level)
+        write_record(run_folder / name, time, {"v(vref)": vref, "v(pd)": pd, "v(phi_in)": phi_in})
+    bench.load(run_folder)
+    printed = figures_printed(capsys)
+    assert printed["load_reg_mv"] == pytest.approx(0.8, rel=1e-6)
+    assert printed["wake_us"] == pytest.approx(9.0, abs=0.011)
+
+
+def test_load_without_the_open_record_fails(run_folder):
+    time, pd, phi_in = cold_wake()
+    write_record(run_folder / "load_1meg.dat", time, {"v(vref)": np.full_like(time, 0.6), "v(pd)": pd,
+                                                      "v(phi_in)": phi_in})
+    with pytest.raises(ValueError, match="no such record"):
+        bench.load(run_folder)
 
 
 # LINE
