@@ -19,8 +19,9 @@ module canvell_seq (
   // Cycle numbers within a frame. The wake sample only happens in the first frame. Each
   // sample closes S1f for its fast part and opens it for the filtered tail through Rf.
   localparam logic [7:0] WakeTail          = 8'd13;   // phi_fast low
+  localparam logic [7:0] WakeReady         = 8'd16;   // ready high, the tail runs on
   localparam logic [7:0] WakeSampleEnd     = 8'd23;   // phi_in low
-  localparam logic [7:0] WakeReady         = 8'd24;   // phi_out low, ready high
+  localparam logic [7:0] WakeOuterEnd      = 8'd24;   // phi_out low
   localparam logic [7:0] WakeTie           = 8'd25;
   localparam logic [7:0] WakeBandgapOff    = 8'd26;
   localparam logic [7:0] BandgapOn         = 8'd236;
@@ -46,7 +47,7 @@ module canvell_seq (
       tie   = at >= RefreshTie && at < TieOff;
     end else begin
       fast  = at < WakeTail || (at >= SampleStart && at < RefreshTail);
-      outer = at < WakeReady || at >= SampleStart;
+      outer = at < WakeOuterEnd || at >= SampleStart;
       inner = at < WakeSampleEnd || (at >= SampleStart && at < SampleEnd);
       tie   = at >= WakeTie && at < TieOff;
     end

@@ -69,6 +69,7 @@ module macro_tb;
     held_vref = vref;
     held_known = 1'b1;
     $display("held VREF %.6f V at wake cycle %0d", held_vref, HeldCycle);
+    $display("VREF %.6f to %.6f V under READY before then", early_low, early_high);
     if (held_vref < HeldMin || held_vref > HeldMax)
       fail($sformatf("held VREF %.6f V outside %.3f to %.3f V", held_vref, HeldMin, HeldMax));
     if (early_high < early_low)

@@ -34,7 +34,7 @@ function automatic logic [7:0] table_row(input int wake_cycle);
     inner   = r >= 3 && r <= 18;
     tie     = !(r >= 2 && r <= 20);
   end
-  return {1'b1, 1'b1, bandgap, fast, outer, inner, tie, n >= 24};
+  return {1'b1, 1'b1, bandgap, fast, outer, inner, tie, n >= 16};
 endfunction
 
 // PHASE OVERLAP

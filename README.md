@@ -34,7 +34,7 @@ leaks.
 | CLK | input | 1 MHz clock from the host, VDDD levels |
 | PD | input | power-down, active high, asynchronous; held high by the host until VDDA and VDDD are in range |
 | VREF | output | 0.600 V into 10 pF |
-| READY | output | low in power-down, high from wake cycle 24, after the wake sample |
+| READY | output | low in power-down, high from wake cycle 16 (19 us after PD falls at 1 MHz), when VREF is within 1 mV |
 
 The enables reach PMOS devices on VDDA without level shifters. With VDDD 0.36 V below VDDA (the
 whole of both ranges) at ff and 70 C, those devices leak 4 to 5 nA each instead of picoamperes,
