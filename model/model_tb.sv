@@ -7,7 +7,7 @@ module model_tb;
   localparam realtime Period = 1000.0;      // 1 MHz CLK, rising at 500 ns and every 1 us after
   localparam realtime Release = 10510.0;    // PD falls 10 ns after a rising edge, as in the macro benches
   localparam realtime HeldAfter = 20000.0;  // the held value is read 20 us after the refresh sample
-  localparam realtime WakeLimit = 20000.0;  // the wake-up row's window
+  localparam realtime ReadyLimit = 256000.0;
 
   real  vdda = 1.8, vddd = 1.8, vss = 0.0;
   logic clk = 1'b0;
@@ -48,25 +48,34 @@ module model_tb;
 
   // WAKE-UPS
   // Each wake-up powers the macro down for 40 us, releases PD at the same clock phase,
-  // and reads VREF 20 us after the release and 20 us after the first refresh's sample.
-  // The wake sample's filtered tail is still tracking at 20 us.
+  // and reads VREF as READY rises and 20 us after the first refresh's sample. The wake
+  // sample's filtered tail is still tracking when READY rises.
   task automatic wake_up(input int number, input int log_file);
-    realtime released, refresh_sample;
-    real at_limit;
+    realtime released, ready_at, refresh_sample;
+    real at_ready;
     pd = 1'b1;
     #40000.0;
     @(posedge clk);
     #10.0;
     pd = 1'b0;
     released = $realtime;
-    #(WakeLimit);
-    at_limit = vref;
-    if (dut.phi_in !== 1'b1) $fatal(1, "model_tb: the wake sample ended before 20 us");
+
+    fork
+      @(posedge ready);
+      #(ReadyLimit);
+    join_any
+    disable fork;
+    if (ready !== 1'b1) $fatal(1, "model_tb: READY did not rise within a frame of the release");
+    ready_at = $realtime;
+    at_ready = vref;
+    if (dut.phi_in !== 1'b1) $fatal(1, "model_tb: the wake sample ended before READY rose");
+
     @(negedge dut.phi_in);   // wake sample
     @(negedge dut.phi_in);   // first refresh sample
     refresh_sample = $realtime;
     #(HeldAfter);
-    $fdisplay(log_file, "%0d %.6f %.9e %.9e", number, (refresh_sample - released) * 1e-3, at_limit, vref);
+    $fdisplay(log_file, "%0d %.6f %.6f %.9e %.9e", number, (ready_at - released) * 1e-3,
+              (refresh_sample - released) * 1e-3, at_ready, vref);
   endtask
 
   int      wakeups = 0;
@@ -85,7 +94,7 @@ module model_tb;
       if (!$value$plusargs("wake_log=%s", wake_path)) $fatal(1, "model_tb: +wakeups needs +wake_log=FILE");
       wake_file = $fopen(wake_path, "w");
       if (wake_file == 0) $fatal(1, "model_tb: cannot write %s", wake_path);
-      $fdisplay(wake_file, "wakeup refresh_after_us vref_at_20us held_after_refresh");
+      $fdisplay(wake_file, "wakeup ready_after_us refresh_after_us vref_at_ready held_after_refresh");
       for (int number = 1; number <= wakeups; number++) wake_up(number, wake_file);
       $fclose(wake_file);
       $display("model_tb: %0d wake-ups written", wakeups);

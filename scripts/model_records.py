@@ -149,14 +149,35 @@ def write_curve(record, path, step=16e-6):
             output.write(f"{int((at - start) // (FRAME_US * 1e-6)) + 1},{at * 1e6:.3f},{value:.9f}\n")
 
 
-def wake_counts(path):
-    lines = Path(path).read_text().split("\n")[1:]
-    rows = [line.split() for line in lines if line.strip()]
-    if len(rows) != WAKEUPS or any(len(row) != 4 for row in rows):
-        raise SystemExit(f"make model: {path} holds {len(rows)} wake-ups, not {WAKEUPS}")
-    table = np.array([[float(value) for value in row] for row in rows])
-    miss = np.abs(table[:, 2] - table[:, 3])
-    return int(np.count_nonzero(miss > BAND_V)), float(np.max(miss)), float(np.std(table[:, 2] - table[:, 3]))
+WAKE_COLUMNS = ("wakeup", "ready_after_us", "refresh_after_us", "vref_at_ready", "held_after_refresh")
+
+
+def wake_counts(path, count=WAKEUPS):
+    """Misses, largest and rms difference of VREF at READY from the held value, and READY's latest time."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or tuple(lines[0]) != WAKE_COLUMNS:
+        raise SystemExit(f"make model: {path} does not have the columns {' '.join(WAKE_COLUMNS)}")
+    rows = lines[1:]
+    if len(rows) != count or any(len(row) != len(WAKE_COLUMNS) for row in rows):
+        raise SystemExit(f"make model: {path} holds {len(rows)} wake-ups, not {count}")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise SystemExit(f"make model: {path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise SystemExit(f"make model: {path} holds a value that is not finite")
+    difference = table[:, 3] - table[:, 4]
+    misses = int(np.count_nonzero(np.abs(difference) > BAND_V))
+    return misses, float(np.max(np.abs(difference))), float(np.sqrt(np.mean(difference ** 2))), \
+        float(np.max(table[:, 1]))
+
+
+def wake_run(binary, parameters, corner, count, work):
+    vdda, vddd = SUPPLIES[corner]
+    name = f"wakeups_{corner}"
+    run_model(binary, plusargs(parameters) + [f"+vdda={vdda}", f"+vddd={vddd}", f"+wakeups={count}",
+                                               f"+wake_log={name}.txt"], work / f"{name}.log", work)
+    return wake_counts(work / f"{name}.txt", count)
 
 
 def main():
@@ -197,12 +218,8 @@ def main():
     wakes = {}
     for corner in CORNERS:
         print(f"make model: {WAKEUPS} wake-ups at {corner} with the sampled noise on", flush=True)
-        vdda, vddd = SUPPLIES[corner]
         parameters = dict(fits[corner], noise_uv=noise[corner], seed=SEED)
-        name = f"wakeups_{corner}"
-        run_model(binary, plusargs(parameters) + [f"+vdda={vdda}", f"+vddd={vddd}", f"+wakeups={WAKEUPS}",
-                                                   f"+wake_log={name}.txt"], work / f"{name}.log", work)
-        wakes[corner] = wake_counts(work / f"{name}.txt")
+        wakes[corner] = wake_run(binary, parameters, corner, WAKEUPS, work)
 
     lines = [
         "# Real-number model records",
@@ -254,17 +271,19 @@ def main():
         "",
         f"## {WAKEUPS} wake-ups with the sampled noise on",
         "",
-        f"Seed {SEED}. Each wake-up follows 40 us of power-down. A wake-up misses when VREF 20 us after PD",
-        "falls is more than 1 mV from the value held after the first refresh. At 20 us the wake sample is",
-        "still on its filtered tail, so the difference holds one noise sample, the first refresh's.",
+        f"Seed {SEED}. Each wake-up follows 40 us of power-down. A wake-up misses when VREF at READY's",
+        "rising edge is more than 1 mV from the value held after the first refresh. READY rises while the",
+        "wake sample is still on its filtered tail, so the difference holds one noise sample, the first",
+        "refresh's.",
         "",
-        "| corner | noise (uV rms) | misses | share (%) | largest difference (mV) | rms difference (uV) |",
-        "|---|---|---|---|---|---|",
+        "| corner | noise (uV rms) | READY after PD falls (us) | misses | share (%) | largest difference (mV) "
+        "| rms difference (uV) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
-        misses, largest, spread = wakes[corner]
-        lines.append(f"| {corner} | {noise[corner]:.0f} | {misses} of {WAKEUPS} | {misses / WAKEUPS * 100:.1f} | "
-                     f"{largest * 1e3:.3f} | {spread * 1e6:.0f} |")
+        misses, largest, rms, ready_us = wakes[corner]
+        lines.append(f"| {corner} | {noise[corner]:.0f} | {ready_us:.2f} | {misses} of {WAKEUPS} | "
+                     f"{misses / WAKEUPS * 100:.1f} | {largest * 1e3:.3f} | {rms * 1e6:.0f} |")
     text = "\n".join(lines) + "\n"
     (work / "records.md").write_text(text)
     args.record.write_text(text)

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import re
@@ -8,10 +9,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import bench, model
+from measure import bench, figures, model
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("model_records", ROOT / "scripts" / "model_records.py")
+model_records = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_records)
 
 
 def write_record(path, time, columns):
@@ -239,3 +243,57 @@ def test_hold_that_does_not_charge_fails(tmp_path):
     write_record(path, time, {"v(hold)": np.full_like(time, 0.5)})
     with pytest.raises(ValueError, match="not charged"):
         model.fit_hold(path)
+
+
+# SEEDED WAKE-UPS
+def write_wake_log(path, rows, columns=model_records.WAKE_COLUMNS):
+    path.write_text("\n".join([" ".join(columns)] + [" ".join(str(value) for value in row) for row in rows]) + "\n")
+
+
+def test_wake_counts_miss_beyond_1_mv_at_ready(tmp_path):
+    path = tmp_path / "wakeups.txt"
+    write_wake_log(path, [(1, 18.99, 257.99, 0.6000, 0.6004),
+                          (2, 18.99, 257.99, 0.6000, 0.5988),
+                          (3, 18.99, 257.99, 0.6010, 0.6001)])
+    misses, largest, rms, ready_us = model_records.wake_counts(path, 3)
+    assert misses == 1
+    assert largest == pytest.approx(1.2e-3, rel=1e-9)
+    assert rms == pytest.approx(math.sqrt((0.4e-3 ** 2 + 1.2e-3 ** 2 + 0.9e-3 ** 2) / 3), rel=1e-9)
+    assert ready_us == 18.99
+
+
+@pytest.mark.parametrize("case", ["short", "old columns", "not finite", "garbled"])
+def test_wake_log_that_cannot_be_counted_fails(tmp_path, case):
+    path = tmp_path / "wakeups.txt"
+    rows = [(1, 18.99, 257.99, 0.6000, 0.6004), (2, 18.99, 257.99, 0.6000, 0.6002)]
+    if case == "short":
+        write_wake_log(path, rows[:1])
+    elif case == "old columns":
+        write_wake_log(path, [(1, 257.99, 0.6, 0.6004), (2, 257.99, 0.6, 0.6002)],
+                       ("wakeup", "refresh_after_us", "vref_at_20us", "held_after_refresh"))
+    elif case == "not finite":
+        write_wake_log(path, [rows[0], (2, 18.99, 257.99, "nan", 0.6002)])
+    else:
+        write_wake_log(path, [rows[0], (2, 18.99, 257.99, "0.6x", 0.6002)])
+    with pytest.raises(SystemExit):
+        model_records.wake_counts(path, 2)
+
+
+def test_wake_ups_read_vref_as_ready_rises(tmp_path):
+    # A slow buffer keeps VREF moving at READY, so a read at another instant shows
+    slow = ["+buf_slew_v_per_us=0.02"]
+    image = model.build_model(tmp_path)
+    model.run_model(image, tmp_path, ["+wakeups=2", "+wake_log=wakeups.txt", *slow], "wakeups.log")
+    model.run_model(image, tmp_path, ["+record=wake.dat", "+record_step_ns=10", *slow], "wake.log")
+    frame = bench.Frame(tmp_path / "wake.dat")
+    ready_rise = figures.rising_edge(frame.time, frame.signal("v(ready)"), frame.release)
+    assert ready_rise == pytest.approx(frame.cycle0 + 16 * bench.CYCLE, abs=15e-9)
+    vref_at_ready = float(np.interp(ready_rise, frame.time, frame.signal("v(vref)")))
+
+    rows = np.loadtxt(tmp_path / "wakeups.txt", skiprows=1)
+    assert (tmp_path / "wakeups.txt").read_text().split()[:5] == list(model_records.WAKE_COLUMNS)
+    # PD falls 10 ns after a rising edge, so wake cycle 16 starts 18.99 us later
+    assert rows[:, 1] == pytest.approx(18.99, abs=1e-6)
+    # the first wake-up follows power-down from time zero, as the record does
+    assert rows[0, 3] == pytest.approx(vref_at_ready, abs=0.3e-3)
+    assert abs(rows[0, 3] - rows[0, 4]) > 0.1
