@@ -14,9 +14,13 @@
 * Charge taken from HOLD by a bench disturbance, off unless a deck sets it
 .param disturb_charge = 0
 .param disturb_time = 120u
+* A 1 us step of VDDA, off unless a deck sets it
+.param supply_step = 0
+.param supply_step_time = 1
 
 * HOST SUPPLIES
-vdda_host vdda_host 0 pwl(0 0 {supply_ramp} {supply_a})
+vdda_host vdda_host 0 pwl(0 0 {supply_ramp} {supply_a} {supply_step_time} {supply_a}
++ {supply_step_time + 1u} {supply_a + supply_step})
 rdda_host vdda_host VDDA 10
 cdda VDDA 0 20p
 vddd_host vddd_host 0 pwl(0 0 {supply_ramp} {supply_d})

@@ -13,6 +13,7 @@ WAKE_SAMPLE_CYCLE = 23     # phi_in falls at wake cycle 23
 IAVG_START_CYCLE = 27      # after the wake sample's bg_en falls, so the window holds exactly one refresh
 BANDGAP_ON_CYCLE = 236     # end of the first hold's droop fit
 HELD_DELAY = 20e-6         # VREF read this long after S2 opens in the first refresh
+STEP_MARGIN = 1e-6         # hold-step readings this long before the step and before the refresh
 
 
 def run_folder():
@@ -312,6 +313,63 @@ def ramp(folder):
     report("ramp_ready_error_mv", abs(np.interp(ready_rise, frame.time, vref) - frame.held(vref)) * 1e3)
 
 
+def supply_steps():
+    """Directions of the hold-step runs at this corner: toward the middle of 1.62 to 1.98 V."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise ValueError("SIGNOFF_VDD is not set to a number") from None
+    steps = []
+    if vdd < 1.81:
+        steps.append("up")
+    if vdd > 1.79:
+        steps.append("down")
+    return steps
+
+
+def step_response(path):
+    """Held VREF's shift (mV/V) and ibias_buf's change (%/V) for one VDDA step in the first hold."""
+    time, pd = read_signal(path, "v(pd)")
+    phi_in, bg_en, vdda, vref, ibias = (read_signal(path, name)[1] for name in
+                                        ("v(phi_in)", "v(bg_en)", "v(vdda)", "v(vref)", "i(vbuf_meter)"))
+
+    # Wake sample, then bg_en rising for the first refresh
+    release = figures.falling_edge(time, pd)
+    wake_sample = figures.falling_edge(time, phi_in, release)
+    refresh_start = figures.rising_edge(time, bg_en, wake_sample)
+    expected = wake_sample + (BANDGAP_ON_CYCLE - WAKE_SAMPLE_CYCLE) * CYCLE
+    if abs(refresh_start - expected) > 0.1 * CYCLE:
+        raise ValueError(f"{path}: refresh starts at {refresh_start:.6g} s, expected near {expected:.6g} s")
+
+    # The step, found on VDDA between the wake sample and the refresh
+    start_level, end_level = np.interp([wake_sample, refresh_start - STEP_MARGIN], time, vdda)
+    if abs(end_level - start_level) < 0.05:
+        raise ValueError(f"{path}: VDDA moves {end_level - start_level:.3g} V in the hold, no step")
+    middle = 0.5 * (start_level + end_level)
+    moved = (time > wake_sample) & (np.sign(end_level - start_level) * (vdda - middle) > 0)
+    step_time = float(time[np.argmax(moved)])
+    before = step_time - 0.5e-6 - STEP_MARGIN
+    after = refresh_start - STEP_MARGIN
+    if before < wake_sample + 5 * CYCLE:
+        raise ValueError(f"{path}: the step at {step_time:.6g} s comes too soon after the wake sample")
+
+    supply = np.interp(after, time, vdda) - np.interp(before, time, vdda)
+    shift = np.interp(after, time, vref) - np.interp(before, time, vref)
+    current_before, current_after = np.interp([before, after], time, ibias)
+    if not current_before > 0:
+        raise ValueError(f"{path}: ibias_buf carries {current_before:.3g} A before the step")
+    return abs(shift / supply) * 1e3, (current_after / current_before - 1) / supply * 100
+
+
+def hold_step(folder):
+    runs = {step: step_response(folder / f"hold_step_{step}.dat") for step in supply_steps()}
+    for step, (shift, change) in runs.items():
+        report(f"hold_supply_{step}_mv_per_v", shift)
+        report(f"ibias_buf_{step}_pct_per_v", change)
+    report("hold_supply_mv_per_v", max(shift for shift, _ in runs.values()))
+    report("ibias_buf_pct_per_v", max((change for _, change in runs.values()), key=abs))
+
+
 def log_value(folder, name):
     log = (folder / "run.log").read_text(errors="replace")
     found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.M)
@@ -336,7 +394,7 @@ def noise(folder):
     report("sampled_noise_uv", log_value(folder, "sampled_total") * 1e6)
 
 
-BENCHES = {"macro": macro, "wake": wake, "line": line, "tc": tc, "startup": startup, "leak": leak, "stab": stab, "repair": repair, "ramp": ramp, "noise": noise}
+BENCHES = {"macro": macro, "wake": wake, "line": line, "tc": tc, "startup": startup, "leak": leak, "stab": stab, "repair": repair, "ramp": ramp, "hold_step": hold_step, "noise": noise}
 
 
 def main(argv=None):

@@ -221,3 +221,87 @@ def test_missing_record_fails_through_main(run_folder, capsys):
     assert bench.main(["macro"]) == 1
     assert "no such record" in capsys.readouterr().err
     assert bench.main(["nothing"]) == 2
+
+
+# HOLD STEP
+STEP_TIME = 120e-6
+
+
+def hold_step_record(path, start, step, shift, current_change, current=50e-9):
+    """A first hold with VDDA moved by step in 1 us, VREF by shift and ibias_buf by current_change."""
+    time = np.arange(0, 25301) * 0.01e-6
+    pd = np.where(time < RELEASE, HIGH, 0.0)
+    phi_in = window(time, CYCLE0, CYCLE0 + bench.WAKE_SAMPLE_CYCLE * CYCLE)
+    bg_en = window(time, CYCLE0, CYCLE0 + 26 * CYCLE) + window(time, CYCLE0 + bench.BANDGAP_ON_CYCLE * CYCLE, 1)
+    ramp = np.clip((time - STEP_TIME) / 1e-6, 0, 1)
+    write_record(path, time, {
+        "v(vref)": 0.6 + shift * ramp, "v(vdda)": start + step * ramp, "v(pd)": pd, "v(phi_in)": phi_in,
+        "v(bg_en)": bg_en, "i(vbuf_meter)": current + current_change * ramp, "v(xdut.hold)": 0.6 + shift * ramp})
+
+
+@pytest.mark.parametrize("vdd,start,step", [(1.62, 1.62, 0.18), (1.98, 1.98, -0.18)])
+def test_hold_step_known_answer(run_folder, capsys, monkeypatch, vdd, start, step):
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    name = "up" if step > 0 else "down"
+    # 36 uV on VREF and 0.18% more current for each 0.18 V up
+    hold_step_record(run_folder / f"hold_step_{name}.dat", start, step, 36e-6 * step / 0.18,
+                     0.09e-9 * step / 0.18)
+    bench.hold_step(run_folder)
+    printed = figures_printed(capsys)
+    assert printed["hold_supply_mv_per_v"] == pytest.approx(0.2, rel=1e-3)
+    assert printed["ibias_buf_pct_per_v"] == pytest.approx(1.0, rel=1e-3)
+    assert f"hold_supply_{name}_mv_per_v" in printed
+
+
+def test_hold_step_current_falling_with_vdda_is_negative(run_folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    hold_step_record(run_folder / "hold_step_up.dat", 1.62, 0.18, -36e-6, -0.09e-9)
+    bench.hold_step(run_folder)
+    printed = figures_printed(capsys)
+    assert printed["hold_supply_mv_per_v"] == pytest.approx(0.2, rel=1e-3)
+    assert printed["ibias_buf_pct_per_v"] == pytest.approx(-1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("up,down", [((0.1, 0.5), (0.3, -2.0)), ((0.3, -2.0), (0.1, 0.5))])
+def test_hold_step_takes_the_worse_run_in_both_orders(run_folder, capsys, monkeypatch, up, down):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    for name, step, (shift, change) in (("up", 0.18, up), ("down", -0.18, down)):
+        hold_step_record(run_folder / f"hold_step_{name}.dat", 1.8, step, shift * 1e-3 * step,
+                         change / 100 * 50e-9 * step)
+    bench.hold_step(run_folder)
+    printed = figures_printed(capsys)
+    assert printed["hold_supply_mv_per_v"] == pytest.approx(0.3, rel=1e-3)
+    assert printed["ibias_buf_pct_per_v"] == pytest.approx(-2.0, rel=1e-3)
+    assert printed["hold_supply_up_mv_per_v"] == pytest.approx(up[0], rel=1e-3)
+    assert printed["hold_supply_down_mv_per_v"] == pytest.approx(down[0], rel=1e-3)
+
+
+def test_hold_step_at_typical_needs_both_runs(run_folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    hold_step_record(run_folder / "hold_step_up.dat", 1.8, 0.18, 36e-6, 0.09e-9)
+    assert bench.main(["hold_step"]) == 1
+    assert "no such record" in capsys.readouterr().err
+
+
+def test_hold_step_garbled_record_fails(run_folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    hold_step_record(run_folder / "hold_step_up.dat", 1.62, 0.18, 36e-6, 0.09e-9)
+    text = (run_folder / "hold_step_up.dat").read_text().splitlines()
+    text[5000] = text[5000].replace("e-", "x-", 1)
+    (run_folder / "hold_step_up.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError, match="not a number"):
+        bench.hold_step(run_folder)
+
+
+def test_hold_step_without_a_step_fails(run_folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    hold_step_record(run_folder / "hold_step_up.dat", 1.62, 0.0, 0.0, 0.0)
+    with pytest.raises(ValueError, match="no step"):
+        bench.hold_step(run_folder)
+
+
+def test_hold_step_without_the_corner_supply_fails(run_folder, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    hold_step_record(run_folder / "hold_step_up.dat", 1.62, 0.18, 36e-6, 0.09e-9)
+    with pytest.raises(ValueError, match="SIGNOFF_VDD"):
+        bench.hold_step(run_folder)
