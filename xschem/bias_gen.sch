@@ -26,8 +26,8 @@ C {lab_pin.sym} 20 -150 0 1 {name=l119 lab=pgate}
 C {lab_pin.sym} 20 -180 0 1 {name=l120 lab=VDDA}
 T {mirror diode as a self-cascode unit:
 MP2A, L=2 for matching, under MP2B,
-8/1 so it saturates and holds
-MP2A's drain within tens of mV} -40 -130 0 0 0.15 0.15 {}
+8/1, which holds MP2A's VSD at
+0.12 V, within 2 mV over the range} -40 -130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP1A L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l5 lab=VDDA}
 C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=pgate}
@@ -99,7 +99,7 @@ C {lab_pin.sym} -20 500 0 0 {name=l134 lab=ncas}
 C {lab_pin.sym} 20 530 0 1 {name=l135 lab=ngate}
 C {lab_pin.sym} 20 500 0 1 {name=l136 lab=VSS}
 T {two units of MN1 stacked on MN1 in
-MP1's branch set ncas, 50 mV under
+MP1's branch set ncas, 20 mV under
 two VGS, which leaves MNC2 0.13 V
 at ss, 0 C, 1.62 V} -40 550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MNS_2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
