@@ -314,7 +314,7 @@ def ramp(folder):
 
 
 def supply_steps():
-    """Directions of the hold-step runs at this corner: toward the middle of 1.62 to 1.98 V."""
+    """Directions of the hold-step runs at this corner, each toward the middle of the supply range."""
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
