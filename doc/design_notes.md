@@ -352,3 +352,30 @@ wake bench on patched copies, as named.
   bias_en and buf_en terms of the lost-enable check cannot fire, and only the bg_en term, whose
   flop differs, remains. A runt on PD that clears one of the merged flops clears them all, so
   the check loses nothing on silicon.
+
+## Cascoded bias and READY
+
+Figures in this section come from `signoff sim signoff/canvell.toml BENCH --corner C` on the
+schematic bias_gen and vbuf with the extracted core, and, for ibias_buf alone, from a static deck
+of bias_gen with its ibias_buf pin held one PMOS VSG below VDDA, which is not kept in the project.
+
+- **A cascode on ibias_buf's output alone still left 10.8%/V.** The beta multiplier's own current
+  followed VDDA through the DIBL of MN2's drains, which sit at pgate. Fix: MN2's eight units are
+  cascoded too, from the same ncas line as the output's cascode.
+- **About 2.7%/V remained,** because MP1's source-drain voltage follows VDDA. PMOS units of L=4
+  made it worse (3.4%/V) and would slow the start-up. Fix: every PMOS of bias_gen is a
+  self-cascode unit (1/2 above 4/0.5), which holds the upper device's VSD at 0.12 V within 2 mV
+  over the supply range. ibias_buf now moves 0.77, 1.00 and 0.60%/V at tt, ss and ff, against
+  26.0, 28.6 and 22.9%/V with the first generation's two plain units.
+- **Cascoding MN2 cut the core current by 4%** (47.6 nA at tt). Fix: the four res_xhigh_po
+  segments are 44 um, not 46 um, which restores 50 nA.
+- **The cascode's bias had too little headroom at ss, 0 C, 1.62 V.** A single unit of MN1 stacked
+  on MN1 left MNC2 117 mV. Fix: two parallel units stacked on MN1 set ncas and leave 133 mV. They
+  sit in MP1's branch, so the cascode bias costs no branch of its own, and bias_gen draws 252 nA
+  at tt with both outputs, against 309 nA before.
+- **The model's seeded wake-ups are now judged at READY.** With READY at wake cycle 16, 19 us after
+  PD falls, a seeded wake-up misses when VREF at READY's rising edge is more than 1 mV from the
+  value held after the first refresh. A model test with a deliberately slow buffer first compared
+  both of its wake-ups with the record and read the second 25 mV off, because that buffer does not
+  return to its cold state within 40 us of power-down. The test now compares the first wake-up,
+  which starts from rest as the record does.
