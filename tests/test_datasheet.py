@@ -153,6 +153,17 @@ def test_model_rows_are_tagged_model_but_judged_on_the_extraction(tmp_path):
         datasheet.tag_value(tmp_path, row, {"where": "tt"})
 
 
+def test_buffer_slew_is_tagged_by_the_buffer_cell(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    row = {"name": "buf_slew", "figure": "model.buf_slew_v_per_us"}
+    (folder / "cells.spice").write_text(f"* The cells of bench model\n* vbuf\n{datasheet.EXTRACTED_LINE}\n")
+    assert datasheet.tag_value(tmp_path, row, {"where": "tt"}) == "schematic"
+    (folder / "cells.spice").write_text(f"* The cells of bench model\n{datasheet.BUFFER_LINE}\n"
+                                        f"{datasheet.EXTRACTED_LINE}\n")
+    assert datasheet.tag_value(tmp_path, row, {"where": "tt"}) == "extracted"
+
+
 # THE PROJECT'S README
 def test_project_readme_holds_pins_and_result_markers():
     text = (ROOT / "README.md").read_text()
