@@ -37,11 +37,15 @@ xswitch VDDA 0 phi_fast phi_out phi_in phi_tie vbg mid hold vref tswitch
 xhold hold 0 hold_cap
 
 * BUFFER
-* The follower is opened between VREF and the inverting input
-xbuf VDDA 0 buf_en ibias_buf hold inn vref vbuf
+* The follower is opened between VREF and the inverting input. Its supply runs
+* through a meter, and the load sources force a DC current out of or into VREF.
+vmeter_buf VDDA vdda_buf 0
+xbuf vdda_buf 0 buf_en ibias_buf hold inn vref vbuf
 vprobe_buf inn vref dc 0 ac 0
 iprobe_buf 0 inn dc 0 ac 0
 cload vref 0 10p
+iload_out vref 0 dc 0
+iload_in VDDA vref dc 0
 
 .control
 set num_threads=1
@@ -54,8 +58,10 @@ op
 print v(vbg) v(vref) v(a) v(b) v(gate)
 let stab_vbg = v(vbg)
 let stab_vref = v(vref)
+let buf_iq = i(vmeter_buf) * 1e6
 echo "stab_vbg_v = $&stab_vbg"
 echo "stab_vref_v = $&stab_vref"
+echo "buf_iq_ua = $&buf_iq"
 
 alter @vprobe_bgr[acmag] = 1
 ac dec 40 10 1g
@@ -73,5 +79,53 @@ alter @vprobe_buf[acmag] = 0
 alter @iprobe_buf[acmag] = 1
 ac dec 40 10 1g
 wrdata stab_buf_i.dat i(vprobe_buf)
+alter @iprobe_buf[acmag] = 0
+
+* LOADED FOLLOWER
+* 1 and 2.5 uA out of VREF, then into it, each at its own operating point
+alter iload_out dc = 1u
+op
+alter @vprobe_buf[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_buf_out1_v.dat v(vref) v(inn)
+alter @vprobe_buf[acmag] = 0
+alter @iprobe_buf[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_buf_out1_i.dat i(vprobe_buf)
+alter @iprobe_buf[acmag] = 0
+
+alter iload_out dc = 2.5u
+op
+alter @vprobe_buf[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_buf_out2p5_v.dat v(vref) v(inn)
+alter @vprobe_buf[acmag] = 0
+alter @iprobe_buf[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_buf_out2p5_i.dat i(vprobe_buf)
+alter @iprobe_buf[acmag] = 0
+
+alter iload_out dc = 0
+alter iload_in dc = 1u
+op
+alter @vprobe_buf[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_buf_in1_v.dat v(vref) v(inn)
+alter @vprobe_buf[acmag] = 0
+alter @iprobe_buf[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_buf_in1_i.dat i(vprobe_buf)
+alter @iprobe_buf[acmag] = 0
+
+alter iload_in dc = 2.5u
+op
+alter @vprobe_buf[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_buf_in2p5_v.dat v(vref) v(inn)
+alter @vprobe_buf[acmag] = 0
+alter @iprobe_buf[acmag] = 1
+ac dec 40 10 1g
+wrdata stab_buf_in2p5_i.dat i(vprobe_buf)
+alter @iprobe_buf[acmag] = 0
 .endc
 .end

@@ -13,6 +13,7 @@ WAKE_SAMPLE_CYCLE = 23     # phi_in falls at wake cycle 23
 IAVG_START_CYCLE = 27      # after the wake sample's bg_en falls, so the window holds exactly one refresh
 BANDGAP_ON_CYCLE = 236     # end of the first hold's droop fit
 HELD_DELAY = 20e-6         # VREF read this long after S2 opens in the first refresh
+STAB_LOADS = ("out1", "out2p5", "in1", "in2p5")   # 1 and 2.5 uA out of VREF, then into it
 
 
 def run_folder():
@@ -279,6 +280,10 @@ def stab(folder):
     found = re.search(r"^stab_vbg_v = ([-+0-9.eE]+)", log, re.M)
     if not found or not 0.5 < float(found.group(1)) < 0.7:
         raise ValueError("the bandgap's operating point is not the working one")
+    # The deck prints vbuf's supply current at the quiescent point itself
+    supply = log_value(folder, "buf_iq_ua")
+    if not supply > 0:
+        raise ValueError(f"buf_iq_ua is {supply:.4g}, not a current drawn from VDDA")
     for name, driver, load, probe, figure in (("bgr", "amp_out", "gate", "vprobe_bgr", "bgr"),
                                               ("buf", "vref", "inn", "vprobe_buf", "buf")):
         frequency, loop = loop_gain(folder, name, driver, load, probe)
@@ -286,6 +291,15 @@ def stab(folder):
         report(f"{figure}_pm_deg", margin)
         report(f"{figure}_ugf_khz", crossing / 1e3)
         report(f"{figure}_dc_gain_db", 20 * np.log10(abs(loop[0])))
+
+    # The follower with a DC current forced out of VREF and into it
+    margins = []
+    for load in STAB_LOADS:
+        frequency, loop = loop_gain(folder, f"buf_{load}", "vref", "inn", "vprobe_buf")
+        margin, _ = figures.phase_margin(frequency, loop)
+        report(f"buf_pm_{load}_deg", margin)
+        margins.append(margin)
+    report("buf_pm_loaded_deg", min(margins))
 
 
 def repair(folder):

@@ -198,6 +198,62 @@ def test_loop_gain_from_both_injections(run_folder):
     assert figures.phase_margin(frequency, loop) == pytest.approx(expected, rel=1e-6)
 
 
+def write_loop(folder, name, driver, load, probe, gain, source=5e3, load_resistance=20e3):
+    """Double-injection records of a broken loop whose return ratio is gain, as in the bench."""
+    frequency = np.logspace(1, 9, 321)
+    load_side = 1 / (1 + gain + source / load_resistance)
+    driver_side = load_side - 1
+    into_driver = (gain + 1) * (load_resistance / source) / (1 + (gain + 1) * load_resistance / source)
+    (folder / f"stab_{name}_v.dat").write_text(f"frequency v({driver}) v({driver}) v({load}) v({load})\n" + "\n".join(
+        f"{f:.10e} {a.real:.12e} {a.imag:.12e} {b.real:.12e} {b.imag:.12e}"
+        for f, a, b in zip(frequency, driver_side, load_side)) + "\n")
+    (folder / f"stab_{name}_i.dat").write_text(f"frequency i({probe}) i({probe})\n" + "\n".join(
+        f"{f:.10e} {c.real:.12e} {c.imag:.12e}" for f, c in zip(frequency, into_driver)) + "\n")
+    return figures.phase_margin(frequency, gain * load_resistance / (load_resistance + source))[0]
+
+
+def two_poles(second_pole):
+    frequency = np.logspace(1, 9, 321)
+    return 1e4 / ((1 + 1j * frequency / 100.0) * (1 + 1j * frequency / second_pole))
+
+
+def stab_records(folder, second_poles, log="stab_vbg_v = 0.6\nbuf_iq_ua = 0.93\n"):
+    (folder / "run.log").write_text(log)
+    expected = {"bgr": write_loop(folder, "bgr", "amp_out", "gate", "vprobe_bgr", two_poles(2e6)),
+                "buf": write_loop(folder, "buf", "vref", "inn", "vprobe_buf", two_poles(1e6))}
+    for load, pole in zip(bench.STAB_LOADS, second_poles):
+        expected[load] = write_loop(folder, f"buf_{load}", "vref", "inn", "vprobe_buf", two_poles(pole))
+    return expected
+
+
+@pytest.mark.parametrize("second_poles", [(0.5e6, 2e6, 3e6, 4e6), (4e6, 3e6, 2e6, 0.5e6)])
+def test_stab_reads_every_loaded_margin_and_the_least(run_folder, capsys, second_poles):
+    expected = stab_records(run_folder, second_poles)
+    bench.stab(run_folder)
+    printed = figures_printed(capsys)
+    assert printed["bgr_pm_deg"] == pytest.approx(expected["bgr"], rel=1e-4)
+    assert printed["buf_pm_deg"] == pytest.approx(expected["buf"], rel=1e-4)
+    for load in bench.STAB_LOADS:
+        assert printed[f"buf_pm_{load}_deg"] == pytest.approx(expected[load], rel=1e-4)
+    least = min(expected[load] for load in bench.STAB_LOADS)
+    assert printed["buf_pm_loaded_deg"] == pytest.approx(least, rel=1e-4)
+    assert least < expected["buf"] < max(expected[load] for load in bench.STAB_LOADS)
+
+
+def test_stab_without_a_loaded_record_fails(run_folder):
+    stab_records(run_folder, (1e6, 2e6, 3e6, 4e6))
+    (run_folder / "stab_buf_in2p5_i.dat").unlink()
+    with pytest.raises(ValueError, match="no such record"):
+        bench.stab(run_folder)
+
+
+@pytest.mark.parametrize("log", ["stab_vbg_v = 0.6\n", "stab_vbg_v = 0.6\nbuf_iq_ua = -0.2\n"])
+def test_stab_needs_a_positive_buffer_supply_current(run_folder, log):
+    stab_records(run_folder, (1e6, 2e6, 3e6, 4e6), log=log)
+    with pytest.raises(ValueError, match="buf_iq_ua"):
+        bench.stab(run_folder)
+
+
 # TEMPERATURE
 def test_tc_needs_the_whole_range(run_folder, capsys):
     lines = [f"tc_point {t} 0.6" for t in range(0, 70, 10)] + [f"tc_flat_point {t} 0.6" for t in range(0, 70, 10)]
