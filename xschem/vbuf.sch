@@ -147,7 +147,8 @@ T {CLASS-AB CONTROL} 1920 -440 0 0 0.4 0.4 {}
 T {MF feeds 50 nA into gp, and the floating pair MFP and MFN carries it down into stage1, so gp follows stage1.
 The quiescent output current is set by two translinear loops of matched lvt devices,
 VSG(M7) + VSG(MFP) = VSG(MDP1) + VSG(MDP2) and VGS(M6) + VGS(MFN) = VGS(MDN1) + VGS(MDN2),
-which give about 0.45 uA in M6 and M7 at tt. Each bias stack runs on two units of MB in series (about 30 nA).
+which give about 0.45 uA in M6 and M7 at tt. Each bias stack runs on two units of MB in series (about 30 nA). The floating pair and MDP2, MDN2 are
+2/2 units, so the stacks charge their gates within about 2 us of buf_en at ss.
 When one output device sources or sinks, the other keeps some current, so stage1 never leaves its range.} 1920 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -250 0 0 {name=MF L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -280 0 1 {name=l89 lab=VDDA}
@@ -156,7 +157,7 @@ C {lab_pin.sym} 1980 -220 0 1 {name=l91 lab=gp}
 C {lab_pin.sym} 1980 -250 0 1 {name=l92 lab=VDDA}
 T {unit of MB, the
 floating current} 1920 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -250 0 0 {name=MFP L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -250 0 0 {name=MFP L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 -280 0 1 {name=l93 lab=gp}
 C {lab_pin.sym} 2140 -250 0 0 {name=l94 lab=vbp}
 C {lab_pin.sym} 2180 -220 0 1 {name=l95 lab=stage1}
@@ -164,7 +165,7 @@ C {lab_pin.sym} 2180 -250 0 1 {name=l96 lab=VDDA}
 T {floating PMOS; its source sits
 at MDP2's source voltage, so
 the body on VDDA matches} 2120 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 200 0 0 {name=MFN L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 200 0 0 {name=MFN L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 170 0 1 {name=l97 lab=gp}
 C {lab_pin.sym} 2140 200 0 0 {name=l98 lab=vbn}
 C {lab_pin.sym} 2180 230 0 1 {name=l99 lab=stage1}
@@ -183,7 +184,7 @@ C {lab_pin.sym} 2580 -280 0 1 {name=l105 lab=bias_a}
 C {lab_pin.sym} 2540 -250 0 0 {name=l106 lab=ibias}
 C {lab_pin.sym} 2580 -220 0 1 {name=l107 lab=vbn}
 C {lab_pin.sym} 2580 -250 0 1 {name=l108 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 200 0 0 {name=MDN2_1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 200 0 0 {name=MDN2_1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 170 0 1 {name=l109 lab=vbn}
 C {lab_pin.sym} 2340 200 0 0 {name=l110 lab=vbn}
 C {lab_pin.sym} 2380 230 0 1 {name=l111 lab=dn1}
@@ -191,7 +192,7 @@ C {lab_pin.sym} 2380 200 0 1 {name=l112 lab=VSS}
 T {two units of MFN: at twice
 MFN's quiescent current they
 put its density on MFN} 2320 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 200 0 0 {name=MDN2_2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 200 0 0 {name=MDN2_2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2580 170 0 1 {name=l113 lab=vbn}
 C {lab_pin.sym} 2540 200 0 0 {name=l114 lab=vbn}
 C {lab_pin.sym} 2580 230 0 1 {name=l115 lab=dn1}
@@ -221,13 +222,13 @@ C {lab_pin.sym} 2980 -280 0 1 {name=l129 lab=dp1_high}
 C {lab_pin.sym} 2940 -250 0 0 {name=l130 lab=dp1}
 C {lab_pin.sym} 2980 -220 0 1 {name=l131 lab=dp1}
 C {lab_pin.sym} 2980 -250 0 1 {name=l132 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3160 -250 0 0 {name=MDP2_1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3160 -250 0 0 {name=MDP2_1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 -280 0 1 {name=l133 lab=dp1}
 C {lab_pin.sym} 3140 -250 0 0 {name=l134 lab=vbp}
 C {lab_pin.sym} 3180 -220 0 1 {name=l135 lab=vbp}
 C {lab_pin.sym} 3180 -250 0 1 {name=l136 lab=VDDA}
 T {two units of MFP} 3120 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -250 0 0 {name=MDP2_2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -250 0 0 {name=MDP2_2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 -280 0 1 {name=l137 lab=dp1}
 C {lab_pin.sym} 3340 -250 0 0 {name=l138 lab=vbp}
 C {lab_pin.sym} 3380 -220 0 1 {name=l139 lab=vbp}
