@@ -237,13 +237,16 @@ C {lab_pin.sym} 820 250 0 1 {name=l104 lab=VSS}
 T {unit of MN1, its 50 nA
 outruns the leak stack
 at every corner} 760 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MN6 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MN6 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 1 {name=l105 lab=pgate}
 C {lab_pin.sym} 980 250 0 0 {name=l106 lab=start}
 C {lab_pin.sym} 1020 280 0 1 {name=l107 lab=start_source}
 C {lab_pin.sym} 1020 250 0 1 {name=l108 lab=VSS}
-T {kick, L=1 keeps the
-pulse to tens of uA} 960 300 0 0 0.15 0.15 {}
+T {kick, L=4: a stronger kick
+overshoots the op-amp's bias
+fivefold and the bandgap's cold
+start at ff falls into its zero
+state with HOLD on VBG} 960 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MN7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 1 {name=l109 lab=start_source}
 C {lab_pin.sym} 1180 250 0 0 {name=l110 lab=bias_en}

@@ -147,8 +147,9 @@ T {CLASS-AB CONTROL} 1920 -440 0 0 0.4 0.4 {}
 T {MF feeds 50 nA into gp, and the floating pair MFP and MFN carries it down into stage1, so gp follows stage1.
 The quiescent output current is set by two translinear loops of matched lvt devices,
 VSG(M7) + VSG(MFP) = VSG(MDP1) + VSG(MDP2) and VGS(M6) + VGS(MFN) = VGS(MDN1) + VGS(MDN2),
-which give about 0.45 uA in M6 and M7 at tt. Each bias stack runs on two units of MB in series (about 30 nA). The floating pair and MDP2, MDN2 are
-2/2 units, so the stacks charge their gates within about 2 us of buf_en at ss.
+which give about 0.4 uA in M6 and M7 at tt. Each bias stack runs on two units of MB in series (about 30 nA). The floating pair, MDP2, MDN2,
+MDN1 and MSK are 2/2 units, so the stacks charge their gates within about 1 us of buf_en. With 4/4 units in MDN1 and MSK the class-AB
+bias came up 3 us after HOLD at ff, stage1 wound up at VSS and VREF overshot by 17 mV.
 When one output device sources or sinks, the other keeps some current, so stage1 never leaves its range.} 1920 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -250 0 0 {name=MF L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -280 0 1 {name=l89 lab=VDDA}
@@ -189,23 +190,30 @@ C {lab_pin.sym} 2380 170 0 1 {name=l109 lab=vbn}
 C {lab_pin.sym} 2340 200 0 0 {name=l110 lab=vbn}
 C {lab_pin.sym} 2380 230 0 1 {name=l111 lab=dn1}
 C {lab_pin.sym} 2380 200 0 1 {name=l112 lab=VSS}
-T {two units of MFN: at twice
-MFN's quiescent current they
-put its density on MFN} 2320 250 0 0 0.15 0.15 {}
+T {three units of MFN in
+parallel set M6 near 0.4 uA;
+two gave 0.5 uA} 2320 250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 200 0 0 {name=MDN2_2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2580 170 0 1 {name=l113 lab=vbn}
 C {lab_pin.sym} 2540 200 0 0 {name=l114 lab=vbn}
 C {lab_pin.sym} 2580 230 0 1 {name=l115 lab=dn1}
 C {lab_pin.sym} 2580 200 0 1 {name=l116 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2760 200 0 0 {name=MDN1_1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 500 0 0 {name=MDN2_3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2580 470 0 1 {name=l258 lab=vbn}
+C {lab_pin.sym} 2540 500 0 0 {name=l259 lab=vbn}
+C {lab_pin.sym} 2580 530 0 1 {name=l260 lab=dn1}
+C {lab_pin.sym} 2580 500 0 1 {name=l261 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2760 200 0 0 {name=MDN1_1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 170 0 1 {name=l117 lab=dn1}
 C {lab_pin.sym} 2740 200 0 0 {name=l118 lab=dn1}
 C {lab_pin.sym} 2780 230 0 1 {name=l119 lab=dn1_low}
 C {lab_pin.sym} 2780 200 0 1 {name=l120 lab=VSS}
-T {two units of M6 in series
-at half a unit's current:
-M6's density and VGS} 2720 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2960 200 0 0 {name=MDN1_2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {two 2/2 units in series at
+half an M6 unit's current keep
+M6's density; a quarter of its
+gate area lets dn1 come up
+within 1 us of buf_en} 2720 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2960 200 0 0 {name=MDN1_2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2980 170 0 1 {name=l121 lab=dn1_low}
 C {lab_pin.sym} 2940 200 0 0 {name=l122 lab=dn1}
 C {lab_pin.sym} 2980 230 0 1 {name=l123 lab=VSS}
@@ -227,20 +235,25 @@ C {lab_pin.sym} 3180 -280 0 1 {name=l133 lab=dp1}
 C {lab_pin.sym} 3140 -250 0 0 {name=l134 lab=vbp}
 C {lab_pin.sym} 3180 -220 0 1 {name=l135 lab=vbp}
 C {lab_pin.sym} 3180 -250 0 1 {name=l136 lab=VDDA}
-T {two units of MFP} 3120 -200 0 0 0.15 0.15 {}
+T {three units of MFP} 3120 -200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -250 0 0 {name=MDP2_2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 -280 0 1 {name=l137 lab=dp1}
 C {lab_pin.sym} 3340 -250 0 0 {name=l138 lab=vbp}
 C {lab_pin.sym} 3380 -220 0 1 {name=l139 lab=vbp}
 C {lab_pin.sym} 3380 -250 0 1 {name=l140 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3160 200 0 0 {name=MSK1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 -250 0 0 {name=MDP2_3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3580 -280 0 1 {name=l262 lab=dp1}
+C {lab_pin.sym} 3540 -250 0 0 {name=l263 lab=vbp}
+C {lab_pin.sym} 3580 -220 0 1 {name=l264 lab=vbp}
+C {lab_pin.sym} 3580 -250 0 1 {name=l265 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3160 200 0 0 {name=MSK1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 170 0 1 {name=l141 lab=vbp}
 C {lab_pin.sym} 3140 200 0 0 {name=l142 lab=dn1}
 C {lab_pin.sym} 3180 230 0 1 {name=l143 lab=sink_low}
 C {lab_pin.sym} 3180 200 0 1 {name=l144 lab=VSS}
 T {copy of MDN1 sinks the
 PMOS stack's current} 3120 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 200 0 0 {name=MSK2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 200 0 0 {name=MSK2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 170 0 1 {name=l145 lab=sink_low}
 C {lab_pin.sym} 3340 200 0 0 {name=l146 lab=dn1}
 C {lab_pin.sym} 3380 230 0 1 {name=l147 lab=VSS}
@@ -355,7 +368,7 @@ C {lab_pin.sym} 3960 570 0 1 {name=l216 lab=comp}
 C {lab_pin.sym} 3960 630 0 1 {name=l217 lab=out}
 T {3.4 pF, bottom plate
 on the low-impedance out} 3980 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4160 600 0 0 {name=CPN model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4160 600 0 0 {name=CPN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4160 570 0 1 {name=l218 lab=gp}
 C {lab_pin.sym} 4160 630 0 1 {name=l219 lab=stage1}
 T {1.5 pF, about ten times gp's
