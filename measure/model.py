@@ -14,7 +14,8 @@ from .wrdata import read_signal
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = ("model/model_tb.sv", "model/canvell_model.sv", "rtl/canvell_seq.sv")
 BLOCK_DECKS = {"start": "model/blocks/start.sp", "buffer": "model/blocks/buffer.sp",
-               "leak": "model/blocks/leak.sp", "hold": "model/blocks/hold.sp"}
+               "buffer_wake": "model/blocks/buffer_wake.sp", "leak": "model/blocks/leak.sp",
+               "hold": "model/blocks/hold.sp"}
 WAKE_DECK = "benches/wake.sp"
 
 # BLOCK RUN TIMES (s), AS IN THE DECKS
@@ -35,6 +36,14 @@ HOLD_CURRENT = 10e-9
 HOLD_CHARGE = (10e-6, 30e-6)  # the current step into HOLD, as in the deck
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# BUFFER AT THE WAKE
+MODEL_STEP = 10e-9        # the model's own time step
+WAKE_ENABLE = 1e-6        # bias and buffer enable in the wake-like buffer run
+WAKE_STOP = 40e-6
+WAKE_TAIL_CYCLE = 13e-6   # phi_fast falls at wake cycle 13
+HOLD_POINT = 50e-9        # spacing of the HOLD source's points
+WAKE_NEAR = 0.9           # the fit matches the crossing of this fraction of the final value
 
 
 # FITS
@@ -169,6 +178,99 @@ def fit_buffer(path):
             "buf_offset_mv": (final - final_value(time, hold, time[-1])) * 1e3}
 
 
+def model_hold(parameters, time):
+    """HOLD at a cold wake-up from the model's own equations, the bias enabled at time 0."""
+    vbg = hold = 0.0
+    decay_bg = 1.0 - math.exp(-MODEL_STEP / (parameters["bg_tau_us"] * 1e-6))
+    decay_fast = 1.0 - math.exp(-MODEL_STEP / (parameters["track_fast_tau_us"] * 1e-6))
+    decay_tail = 1.0 - math.exp(-MODEL_STEP / (parameters["track_tail_tau_us"] * 1e-6))
+    start = parameters["bg_delay_us"] * 1e-6
+    steps = np.arange(0.0, time[-1] + MODEL_STEP, MODEL_STEP)
+    trace = np.empty(len(steps))
+    for k, now in enumerate(steps):
+        if now >= start:
+            vbg += (parameters["vbg_v"] - vbg) * decay_bg
+        hold += (vbg - hold) * (decay_fast if now < WAKE_TAIL_CYCLE else decay_tail)
+        trace[k] = hold
+    return np.interp(time, steps, trace)
+
+
+def hold_source(parameters):
+    """The wake-like buffer run's HOLD source, a PWL of the model's HOLD from the enable on."""
+    times = np.arange(0.0, WAKE_STOP - WAKE_ENABLE, HOLD_POINT)
+    values = model_hold(parameters, times)
+    points = [(0.0, 0.0)] + [(WAKE_ENABLE + t, v) for t, v in zip(times, values)]
+    text = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
+    return f"vhold hold 0 pwl({text})"
+
+
+def model_buffer(time, hold, enable, slew, tau, offset):
+    """VREF from the model's buffer equation (slew limit, then first order) on a HOLD record."""
+    steps = np.arange(time[0], time[-1], MODEL_STEP)
+    target = np.interp(steps, time, hold) + offset
+    decay = 1.0 - math.exp(-MODEL_STEP / tau)
+    limit = slew * MODEL_STEP
+    vref = 0.0
+    trace = np.empty(len(steps))
+    for k, now in enumerate(steps):
+        if now >= enable:
+            vref += min(max((target[k] - vref) * decay, -limit), limit)
+        trace[k] = vref
+    return steps, trace
+
+
+def wake_marks(time, vref, enable, final):
+    """Crossing of 90% of the final value and entry into the 1 mV band for good, in s after the enable."""
+    near = figures.rising_edge(time, (vref > WAKE_NEAR * final).astype(float), enable) - enable
+    settled = figures.settle_time(time, vref, enable, TAIL_BAND, final=final)
+    return near, settled
+
+
+def fit_buffer_wake(path, bias_delay, offset):
+    """Slew and time constant that give the transistors' 90% and 1 mV times at a cold start.
+
+    The buffer starts from off with its stage 1 and Cc at VSS, so VREF first jumps as stage 1
+    comes up and then slews, unlike a step with the bias settled. The model has one slew and one
+    time constant, fitted here where the model uses them.
+    """
+    time, hold = read_signal(path, "v(hold)")
+    vref = read_signal(path, "v(vref)")[1]
+    buf_en = read_signal(path, "v(buf_en)")[1]
+    enable = figures.rising_edge(time, buf_en)
+    final = final_value(time, vref, time[-1])
+    target_near, target_settled = wake_marks(time, vref, enable, final)
+    bias_up = enable + bias_delay
+
+    def marks(slew, tau):
+        steps, trace = model_buffer(time, hold, bias_up, slew, tau, offset)
+        try:
+            return wake_marks(steps, trace, enable, final)
+        except figures.NotSettled:
+            return wake_marks(steps, trace, enable, final)[0], math.inf
+
+    def solve(low, high, measure, goal):
+        # bisection on a log scale; measure falls as its argument rises for slew, rises for tau
+        for _ in range(30):
+            middle = math.sqrt(low * high)
+            if measure(middle) > goal:
+                low, high = (middle, high) if measure is near_at else (low, middle)
+            else:
+                low, high = (low, middle) if measure is near_at else (middle, high)
+        return math.sqrt(low * high)
+
+    slew, tau = 0.1e6, 1e-6
+    for _ in range(6):
+        near_at = lambda value: marks(value, tau)[0]  # noqa: E731
+        slew = solve(1e3, 1e8, near_at, target_near)
+        settled_at = lambda value: marks(slew, value)[1]  # noqa: E731
+        tau = solve(1e-9, 1e-4, settled_at, target_settled)
+    near, settled = marks(slew, tau)
+    if abs(near - target_near) > 0.5e-6 or abs(settled - target_settled) > 0.05e-6:
+        raise ValueError(f"the buffer's wake fit misses: 90% at {near * 1e6:.3g} against "
+                         f"{target_near * 1e6:.3g} us, 1 mV at {settled * 1e6:.3g} against {target_settled * 1e6:.3g} us")
+    return {"buf_slew_v_per_us": slew * 1e-6, "buf_tau_us": tau * 1e6}
+
+
 def fit_leak(log):
     names = ("ibd", "igidl", "ibs", "igisl")
     values = {name: [float(v) for v in re.findall(rf"\[{name}\] = ({NUMBER})\s*$", log, re.M)]
@@ -258,8 +360,13 @@ def compose(deck, header, netlist, root=ROOT):
     return "\n".join(line.replace("$ROOT", str(root)) for line in lines) + "\n"
 
 
-def run_deck(name, deck, folder, header, netlist):
-    (folder / f"{name}.sp").write_text(compose(ROOT / deck, header, netlist))
+def run_deck(name, deck, folder, header, netlist, extra=()):
+    text = compose(ROOT / deck, header, netlist)
+    if extra:
+        # the fit's own sources go before the control block
+        head, control, tail = text.partition("\n.control\n")
+        text = "\n".join([head, *extra]) + "\n" + control + tail
+    (folder / f"{name}.sp").write_text(text)
     return simulate(folder, f"{name}.sp", f"{name}.log")
 
 
@@ -314,7 +421,12 @@ def fit(folder, header, netlist):
     run_deck("start", BLOCK_DECKS["start"], folder, header, netlist)
     parameters.update(fit_start(folder / "start.dat"))
     run_deck("buffer", BLOCK_DECKS["buffer"], folder, header, netlist)
-    parameters.update(fit_buffer(folder / "buffer.dat"))
+    step = fit_buffer(folder / "buffer.dat")
+    parameters["buf_offset_mv"] = step["buf_offset_mv"]
+    bench.report("buf_step_slew_v_per_us", step["buf_slew_v_per_us"])
+    run_deck("buffer_wake", BLOCK_DECKS["buffer_wake"], folder, header, netlist, [hold_source(parameters)])
+    parameters.update(fit_buffer_wake(folder / "buffer_wake.dat", parameters["bias_delay_us"] * 1e-6,
+                                      step["buf_offset_mv"] * 1e-3))
     parameters.update(fit_leak(run_deck("leak", BLOCK_DECKS["leak"], folder, header, netlist)))
     run_deck("hold", BLOCK_DECKS["hold"], folder, header, netlist)
     parameters.update(fit_hold(folder / "hold.dat"))

@@ -30,7 +30,7 @@ RESULTS_END = "<!-- end of results -->"
 
 EXTRACTED_LINE = "* canvell_core, extracted by Magic"
 BUFFER_LINE = "* vbuf, extracted by Magic"
-BUFFER_FIGURES = ("buf_slew_v_per_us",)
+BUFFER_FIGURES = ("buf_step_slew_v_per_us",)
 EXTRACTED_BENCHES = ("macro", "wake", "load", "hold_step", "line", "tc", "repair", "ramp", "model")
 LOGIC_BENCHES = {"logic": "RTL", "flow": "routed gates"}  # no analog netlist, tagged by what they judge
 
@@ -72,7 +72,7 @@ RESULTS = [
     ("the same, least with 1 and 2.5 uA forced out of and into VREF (deg)", ("buf_pm_loaded_deg",),
      "buf_pm_loaded_deg", ".1f"),
     ("buffer quiescent current (uA)", ("buf_iq_ua",), "buf_iq_ua", ".2f"),
-    ("buffer slew into 10 pF (V/us)", ("buf_slew",), "buf_slew", ".3f"),
+    ("buffer slew into 10 pF, bias settled (V/us)", ("buf_slew",), "buf_slew", ".3f"),
     ("bandgap start-up to 1% (us)", ("bgr_start_us",), "bgr_start_us", ".1f"),
     ("bias start-up to 5% (us)", ("bias_start_us",), "bias_start_us", ".2f"),
     ("VBG's peak at a refresh restart above its final value (%)", ("bgr_restart_peak_pct",),

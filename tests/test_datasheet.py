@@ -156,7 +156,7 @@ def test_model_rows_are_tagged_model_but_judged_on_the_extraction(tmp_path):
 def test_buffer_slew_is_tagged_by_the_buffer_cell(tmp_path):
     folder = tmp_path / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
-    row = {"name": "buf_slew", "figure": "model.buf_slew_v_per_us"}
+    row = {"name": "buf_slew", "figure": "model.buf_step_slew_v_per_us"}
     (folder / "cells.spice").write_text(f"* The cells of bench model\n* vbuf\n{datasheet.EXTRACTED_LINE}\n")
     assert datasheet.tag_value(tmp_path, row, {"where": "tt"}) == "schematic"
     (folder / "cells.spice").write_text(f"* The cells of bench model\n{datasheet.BUFFER_LINE}\n"

@@ -66,6 +66,49 @@ def test_buffer_fit_gives_back_slew_and_time_constant(tmp_path):
     assert fit["buf_offset_mv"] == pytest.approx(0.2, abs=0.01)
 
 
+WAKE_FIT = {"bias_delay_us": 0.4, "bg_delay_us": 1.0, "bg_tau_us": 0.3, "vbg_v": 0.6,
+            "track_fast_tau_us": 0.6, "track_tail_tau_us": 2.5}
+
+
+def wake_buffer_record(path, slew, tau, offset=0.1e-3):
+    """The wake-like buffer run of a buffer that follows the model's equation exactly."""
+    time = np.arange(0, 40e-6, 20e-9)
+    enable = model.WAKE_ENABLE
+    hold = np.where(time < enable, 0.0, model.model_hold(WAKE_FIT, np.maximum(time - enable, 0.0)))
+    steps, trace = model.model_buffer(time, hold, enable + WAKE_FIT["bias_delay_us"] * 1e-6, slew, tau, offset)
+    vref = np.interp(time, steps, trace)
+    buf_en = np.where(time < enable, 0.0, 1.8)
+    write_record(path, time, {"v(hold)": hold, "v(vref)": vref, "v(buf_en)": buf_en})
+
+
+@pytest.mark.parametrize("slew,tau", [(0.08e6, 0.4e-6), (0.2e6, 0.8e-6)])
+def test_buffer_wake_fit_gives_back_slew_and_time_constant(tmp_path, slew, tau):
+    path = tmp_path / "buffer_wake.dat"
+    wake_buffer_record(path, slew, tau)
+    fit = model.fit_buffer_wake(path, WAKE_FIT["bias_delay_us"] * 1e-6, 0.1e-3)
+    assert fit["buf_slew_v_per_us"] == pytest.approx(slew * 1e-6, rel=0.05)
+    assert fit["buf_tau_us"] == pytest.approx(tau * 1e6, rel=0.05)
+
+
+def test_hold_source_follows_the_model_from_the_enable():
+    line = model.hold_source(WAKE_FIT)
+    values = [float(v) for v in re.findall(r"[-+0-9.eE]+", line.split("pwl(")[1])]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert line.startswith("vhold hold 0 pwl(0 0 ")
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(model.WAKE_ENABLE + 0.9e-6, times, levels) == pytest.approx(0.0, abs=1e-9)
+    assert np.interp(model.WAKE_ENABLE + 20e-6, times, levels) == pytest.approx(0.6, abs=1e-4)
+
+
+def test_buffer_wake_fit_without_its_enable_fails(tmp_path):
+    time = np.arange(0, 40e-6, 20e-9)
+    write_record(tmp_path / "buffer_wake.dat", time, {"v(hold)": np.full_like(time, 0.6),
+                                                      "v(vref)": np.full_like(time, 0.6),
+                                                      "v(buf_en)": np.zeros_like(time)})
+    with pytest.raises(ValueError):
+        model.fit_buffer_wake(tmp_path / "buffer_wake.dat", 0.4e-6, 0.0)
+
+
 def settling(time, edge, start, final, tau):
     return np.where(time < edge, start, final + (start - final) * np.exp(-(time - edge) / tau))
 

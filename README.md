@@ -24,6 +24,13 @@ Each sample starts on the fast path through S1f and ends with a filtered tail th
 S1f and S2 are open and S3 ties MID to VREF, so S2 sees only the buffer's offset and barely
 leaks.
 
+vbuf is a two-stage Miller follower with a low-threshold PMOS input pair and a class-AB output
+stage. A floating pair sets the output devices' quiescent current (about 0.4 uA each at tt)
+through two translinear loops, and either device sources or sinks several microamperes on
+demand, so stage 1 never rails and the wake-up settles without overshoot. The whole buffer
+draws about 0.87 uA at tt. bias_gen feeds it 50 nA through a cascoded sink that holds still
+against VDDA.
+
 ## Pins
 
 | pin | direction | function |
@@ -101,7 +108,8 @@ planted layout fault. The full datasheet, with every row, its margin and the plo
 `model/canvell_model.sv` is a real-number model with the macro's pins, with the sequencer inside.
 It runs in Icarus and Verilator. The model bench fits its parameters at each corner from block
 runs of the extracted core, bias_gen and vbuf (bias and bandgap start, HOLD's tracking on the fast
-path and through Rf, pedestal, buffer slew and settling, S2's junctions at 27 and 70 C), then compares the
+path and through Rf, pedestal, the buffer's slew and settling from a cold start that follows the
+model's own HOLD, S2's junctions at 27 and 70 C), then compares the
 model's cold wake-up with the transistors'. `make model` runs the fit at the three corners and
 then the records that CI cannot: 200 frames of hold at 0, 27 and 70 C, and 500 seeded wake-ups
 with the sampled noise on. Its results are in `doc/model_records.md`.
