@@ -56,7 +56,7 @@ foreach temperature 27 70
     save i(v.xdut.vcore_meter) i(v.xdut.vgate_meter)
     save @m.xdut.xcore.xswitch.xms2n.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xcore.xswitch.xms2n.msky130_fd_pr__nfet_01v8[igidl]
     save @m.xdut.xcore.xswitch.xms2p.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xcore.xswitch.xms2p.msky130_fd_pr__pfet_01v8[igisl]
-    tran 10n 50u 0 200n uic
+    tran 10n 70u 0 200n uic
     let n_ibd = @m.xdut.xcore.xswitch.xms2n.msky130_fd_pr__nfet_01v8[ibd]
     let n_igidl = @m.xdut.xcore.xswitch.xms2n.msky130_fd_pr__nfet_01v8[igidl]
     let p_ibs = @m.xdut.xcore.xswitch.xms2p.msky130_fd_pr__pfet_01v8[ibs]

@@ -215,8 +215,10 @@ def startup(folder):
     report("bgr_zero_release_us", released * 1e6)
 
 
-LEAK_WINDOW = (40e-6, 50e-6)    # HOLD currents are averaged here
-LEAK_EARLIER = (30e-6, 40e-6)   # and must agree with this window, so nothing is still settling
+# vbuf's gate current into HOLD decays with about 1.5 us after its power-up and is below 1e-17 A
+# only after 35 us, so the windows sit late in the record
+LEAK_WINDOW = (60e-6, 70e-6)    # HOLD currents are averaged here
+LEAK_EARLIER = (50e-6, 60e-6)   # and must agree with this window, so nothing is still settling
 LEAK_HOLD_V = 0.6
 
 

@@ -40,7 +40,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # BUFFER AT THE WAKE
 MODEL_STEP = 10e-9        # the model's own time step
 WAKE_ENABLE = 1e-6        # bias and buffer enable in the wake-like buffer run
-WAKE_STOP = 40e-6
+WAKE_STOP = 100e-6        # long enough for a buffer with a sixth of its tail
 WAKE_TAIL_CYCLE = 13e-6   # phi_fast falls at wake cycle 13
 HOLD_POINT = 50e-9        # spacing of the HOLD source's points
 WAKE_NEAR = 0.9           # the fit matches the crossing of this fraction of the final value

@@ -15,7 +15,7 @@ def figures_printed(capsys):
 
 def hold_record(path, n_junction, p_junction, p_gidl=0.0, gate=0.0, vref=0.6004, settle=5e-6):
     """A leak record with the given currents into HOLD (fA), as ngspice reports them."""
-    time = np.arange(0, 501) * 0.1e-6
+    time = np.arange(0, 701) * 0.1e-6
     on = np.where(time < settle, 0.0, 1.0)
     core = n_junction + p_junction + p_gidl
     raw = {
@@ -119,7 +119,7 @@ def test_leak_fails_outside_the_hold_state(run_folder):
 
 def test_leak_fails_while_still_settling(run_folder):
     write_runs(run_folder, N_LARGER)
-    hold_record(run_folder / "leak_27c.dat", *N_LARGER["27c"], settle=35e-6)
+    hold_record(run_folder / "leak_27c.dat", *N_LARGER["27c"], settle=55e-6)
     with pytest.raises(ValueError, match="not settled"):
         bench.leak(run_folder)
 
