@@ -40,9 +40,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # BUFFER AT THE WAKE
 MODEL_STEP = 10e-9        # the model's own time step
 WAKE_ENABLE = 1e-6        # bias and buffer enable in the wake-like buffer run
-WAKE_STOP = 100e-6        # long enough for a buffer with a sixth of its tail
+WAKE_STOP = 300e-6        # the buffer runs, long enough for a buffer with a sixth of its tail
 WAKE_TAIL_CYCLE = 13e-6   # phi_fast falls at wake cycle 13
-HOLD_POINT = 50e-9        # spacing of the HOLD source's points
+HOLD_POINT = 100e-9       # spacing of the HOLD source's points
 WAKE_NEAR = 0.9           # the fit matches the crossing of this fraction of the final value
 
 
@@ -240,13 +240,19 @@ def fit_buffer_wake(path, bias_delay, offset):
     final = final_value(time, vref, time[-1])
     target_near, target_settled = wake_marks(time, vref, enable, final)
     bias_up = enable + bias_delay
+    # the model is run only a little past the transistors' settling, which keeps the search short
+    horizon = time <= min(time[-1], enable + target_settled + 20e-6)
 
     def marks(slew, tau):
-        steps, trace = model_buffer(time, hold, bias_up, slew, tau, offset)
+        # a trial that never gets near the final value within the horizon is infinitely late
+        steps, trace = model_buffer(time[horizon], hold[horizon], bias_up, slew, tau, offset)
+        if not np.any(trace > WAKE_NEAR * final):
+            return math.inf, math.inf
+        near = figures.rising_edge(steps, (trace > WAKE_NEAR * final).astype(float), enable) - enable
         try:
-            return wake_marks(steps, trace, enable, final)
+            return near, figures.settle_time(steps, trace, enable, TAIL_BAND, final=final)
         except figures.NotSettled:
-            return wake_marks(steps, trace, enable, final)[0], math.inf
+            return near, math.inf
 
     def solve(low, high, measure, goal):
         # bisection on a log scale; measure falls as its argument rises for slew, rises for tau

@@ -30,7 +30,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(hold) v(vref) v(buf_en)
-tran 5n 100u 0 10n uic
+tran 5n 300u 0 10n uic
 wrdata buffer_wake.dat v(hold) v(vref) v(buf_en)
 .endc
 .end

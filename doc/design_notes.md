@@ -379,3 +379,59 @@ of bias_gen with its ibias_buf pin held one PMOS VSG below VDDA, which is not ke
   both of its wake-ups with the record and read the second 25 mV off, because that buffer does not
   return to its cold state within 40 us of power-down. The test now compares the first wake-up,
   which starts from rest as the record does.
+
+## Class-AB buffer
+
+vbuf is a two-stage Miller follower with a pfet_01v8_lvt input pair (four 24/1 units a side) on a
+tail of six pfet_01v8 1/4 units fed from a 1/4 diode (MB) at bias_gen's 50 nA. Its output devices
+(nine lvt units a side) are driven through a floating pair (MFP, MFN), whose two translinear loops
+against the vbp and vbn diode stacks set about 0.4 uA in each at tt. Cc is 3.4 pF with Rz of 75 kohm,
+and CPN (0.52 pF) couples gp to stage1. Figures below come from
+`signoff sim signoff/canvell.toml BENCH --corner C` on the schematic vbuf and bias_gen with the
+extracted core, and from block decks of bias_gen and vbuf alone, which are not kept.
+
+- **The output current came out at twice the plan (0.92 uA).** Two lvt units in series carry 0.57 of
+  a unit, not half, and the floating pair sits at about 1.1 V of drain voltage against 0.4 V on its
+  diodes. Fix: the stacks are two units in series and MDN2 and MDP2 are units in parallel.
+- **The margin was 43 deg with Rz at 1/gm2.** The lvt PMOS runs in moderate inversion and about
+  0.5 pF of gate on stage1 pulls the output pole down to about 250 kHz. Fix: nine output units, Cc of
+  3.4 pF and Rz of 75 kohm.
+- **Rz of two to three times 1/gm2 gave 58 deg quiescent and went unstable with 1 uA sourced.** Its
+  zero cancelled the output pole at the quiescent point, which is the class-AB hazard the buffer's
+  plan warns of. That Rz was rejected.
+- **Sourcing 2.5 uA rang near 1 MHz.** MFP starves, and gp then integrates on its own. Fix: CPN from
+  gp to stage1.
+- **CPN of 1.5 pF left a slow dip after every step.** The floating pair re-settles the gp to stage1
+  offset that CPN holds with about CPN/gm, 1.5 us, so a 0.6 V step entered the 1 mV band at 7.0 us,
+  left it at 9 us and came back at 11.1 us, and the model's fitted settling time went to 1.47 us.
+  Fix: CPN of 0.52 pF, which leaves a dip of 0.96 mV and keeps every margin above 50 deg.
+- **The class-AB bias came up 3 us after HOLD at ff.** MDN1 and MSK were 4/4 units, about 0.55 pF of
+  gate on dn1 charged by 28 nA, so vbp stayed at VDDA, MFP was off, stage1 wound up at VSS and VREF
+  overshot its held value by 17 to 21 mV. Fix: 2/2 units, after which the wake peak is 1.7 mV at ff.
+- **The smaller units raised the quiescent current to 1.02 uA** through their lower threshold. Fix:
+  three units in parallel in MDN2 and MDP2, which gives 0.87 uA.
+- **bias_gen's cascoded start-up overshot.** At ff its kick raised the op-amp's bias current to 4.6
+  times its final value for 50 ns, the op-amp swung the mirror gate too far, and with HOLD on VBG
+  the bandgap's cold start fell into its zero state until the start-up kick released it, with VBG at
+  1.5 V and VREF 21 mV above its held value. Fix: bias_gen's kick device MN6 is L=4. The bandgap's
+  cold start at ss now takes 8.3 us against the 10 us row (startup bench).
+- **The settled slew misses the plan.** A 0.6 V step with the bias settled slews at 0.093 V/us at tt
+  and 0.060 V/us at ss, against the plan's 0.1 V/us, because Cc stays at 3.4 pF for the margin at
+  ff. The cold wake-up is within 16 us at ss all the same, because stage 1 comes up with HOLD.
+- **The held value moves 0.99 mV/V with VDDA.** vbuf's offset gives 0.78 mV/V of it. The output
+  devices' quiescent current moves 25 to 47%/V with VDDA, because the floating pair and the vbp
+  stack's sink see the whole supply step on their drains, and the stage-1 node, loaded by the
+  floating pair, has a gain of only about 23, so stage1's shift of 10 to 18 mV/V reaches the input.
+  HOLD itself moves 0.19 mV/V. A cascode on the vbp sink gave 0.85 mV/V, and a 4/4 floating pair
+  besides gave 0.72 mV/V at the cost of the margin (39 deg at ff). The records are in
+  `doc/records`. A first stage whose high-gain node does not carry the floating pair, such as a
+  folded cascode with the class-AB control in its output branch, is the next step.
+- **The model's buffer cannot be fitted on a settled step.** At the wake, stage 1 and Cc start from
+  VSS, so VREF first jumps as stage 1 comes up and then slews, while a step with the bias settled
+  slews all the way. Fitted on the step, the model woke 22% late at tt and 20% at ff. Fix: a second
+  buffer run starts the buffer from off with HOLD as the model's own bandgap start and fast tracking
+  give it, and the model's slew and time constant are chosen so that the model's buffer crosses 90%
+  and enters the 1 mV band when the transistors do. At ss the buffer is not slew-limited at the wake,
+  so the fitted slew reaches the search's upper end (100 V/us).
+- **vbuf's gate current into HOLD settles for 35 us after its power-up,** with about 1.5 us, so
+  the leak bench saw it still moving in its 30 to 50 us windows. Fix: the windows sit at 50 to 70 us.
