@@ -160,7 +160,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `crossings/` | the configuration of the crossing runs, kept out of `signoff/` because CI runs every configuration there |
 | `tests/` | pytest, the Icarus testbenches, test inputs in `tests/cases/`, test patches in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | datasheet and its plots, design review, design notes, the model's records, the crossing record and the core's layout picture |
+| `doc/` | datasheet and its plots, design review, design notes, the model's records, the crossing record, the records of the attempts at an unmet row (`doc/records`) and the core's layout picture |
 
 ![canvell_core layout](doc/canvell_core.png)
 
