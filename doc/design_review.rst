@@ -295,8 +295,9 @@ Review of the drawn core
 The first generation, drawn, extracted and signed off, was read with its sign-off reports, its
 netlists leaf by leaf, its waveforms and a noise spectrum of the tracking state; the items
 marked S come from a reading of the second generation's plan. The filtered sample and the tidy-up
-answer D1, D2, D8 and S4. The other items are not built yet: they have no fix in the project and no
-test covers them, and ``signoff/pending`` lists them.
+answer D1, D2, D8 and S4, and the class-AB buffer with the cascoded bias answers D4, D5, D9, S2 and S3.
+The other items are not built yet: they have no fix in the project and no test covers them, and
+``signoff/pending`` lists them.
 
 .. list-table::
    :header-rows: 1
@@ -349,13 +350,16 @@ test covers them, and ``signoff/pending`` lists them.
    * - D4
      - VREF overshoots its held value at every cold wake-up while vbuf recharges its Miller capacitor after slewing, and no row bounds the peak.
      - medium
-     - Not built yet.
-     - Nothing yet; ``review_open`` in ``signoff/pending``.
+     - vbuf's output stage is class AB: a floating pair drives both output devices, which source and sink several
+       microamperes on demand, so stage 1 never rails and the wake-up has no Miller recovery.
+     - Row ``wake_peak_mv`` (at most 10 mV), wake bench on the extracted core: 0.07, 0.09 and 1.7 mV at tt, ss and
+       ff in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
    * - D5
      - Most of the average current is always on, in vbuf's output stage sized for the wake's slew.
      - medium
-     - Not built yet.
-     - Nothing yet; ``review_open`` in ``signoff/pending``.
+     - vbuf draws 0.87 uA at tt instead of 1.6 uA, and bias_gen sinks 50 nA for it instead of 100 nA.
+     - Rows ``iavg_budget_ua`` (3.0 uA at tt, 27 C), ``iavg_hot_ua`` (3.5 uA at tt, 70 C) and ``buf_iq_ua``
+       (1.0 uA at tt): 2.52 uA, 2.97 uA and 0.87 uA in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
    * - D6
      - The untrimmed spread of VREF over 30 seeds misses the stretch row, and part of it falls outside the every-corner window.
      - medium
@@ -369,8 +373,11 @@ test covers them, and ``signoff/pending`` lists them.
    * - D9
      - A VDDA step during hold moves the held value through vbuf's tail node and its input pair's gate capacitance.
      - low
-     - Not built yet.
-     - Nothing yet; ``review_open`` in ``signoff/pending``.
+     - ibias_buf is one cascoded unit of bias_gen's core, with the core's own PMOS as self-cascodes and its
+       MN2 cascoded, and vbuf's tail units are 1/4.
+     - ``hold_step`` bench, row ``hold_supply_mv_per_v``: missed after three recorded attempts (0.99 mV/V
+       at tt as built, best 0.72 mV/V, ``doc/records``), because vbuf's offset now moves with VDDA
+       (design notes, Class-AB buffer). ibias_buf moves 0.6 to 1.1%/V. Listed in ``signoff/pending``.
    * - S1
      - A start-up current sense referenced to a quarter of the bias current would read the low state as running.
      - high
@@ -379,15 +386,110 @@ test covers them, and ``signoff/pending`` lists them.
    * - S2
      - Releasing a boosted buffer bias during the wake-up would pull VREF down and slow the wake-up.
      - high
-     - Not built yet.
-     - Nothing yet; ``review_open`` in ``signoff/pending``.
+     - No bias mode change: vbuf has one bias state, and its class-AB output slews from its quiescent point.
+     - Rows ``wake_us``, ``wake_peak_mv`` and ``model_agree_pct`` at every corner in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
    * - S3
      - One nulling resistor cannot compensate the buffer in two bias states.
      - medium
-     - Not built yet.
-     - Nothing yet; ``review_open`` in ``signoff/pending``.
+     - One small-signal state. Rz (75 kohm, about 1.5/gm2) only moves the right-half-plane zero, and the
+       output pole sits above the unity-gain frequency on its own.
+     - Rows ``buf_pm_deg`` and ``buf_pm_quiescent_deg`` (50 deg): 52.9, 53.4 and 51.4 deg at tt, ss and ff in
+       ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
    * - S5
      - The mismatch plan lay below the floor of the parts it leaves unchanged.
      - low
      - Not built yet.
      - Nothing yet; ``review_open`` in ``signoff/pending``.
+
+Review of the filtered sample
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The plan's eight-cycle tails held two time constants at ss, so the build uses ten-cycle tails that
+       the plan did not give.
+     - medium
+     - The architecture's sequencer table gives the schedule as built.
+     - ``tests/logic/seq_tb.sv`` and ``tests/logic/macro_tb.sv`` check every cycle against the table
+       (row ``logic_failures``, 0).
+   * - F2
+     - S2 closes three cycles after bg_en, while VBG at ss is still 0.9 mV low, so VREF dips 0.66 mV at a
+       refresh.
+     - medium
+     - Not built yet.
+     - Row ``refresh_glitch_mv`` at 1 mV reads 0.16, 0.22 and 0.14 mV at tt, ss and ff in ``signoff run
+       signoff/canvell.toml`` of 2026-12-25 19:34 UTC, with the cascoded bias. The 0.3 mV row and the restart's own
+       bound are not built, and ``review_open`` in ``signoff/pending`` lists them.
+   * - F3
+     - The frame's average current passes 4 uA at tt and 70 C.
+     - medium
+     - The class-AB buffer and the 50 nA bias (D5).
+     - Row ``iavg_hot_ua``: 2.97 uA at tt and 70 C in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
+   * - F4
+     - At ss vbuf added 2 us and the whole peak to the wake-up.
+     - low
+     - The class-AB output (D4).
+     - Rows ``wake_us`` and ``wake_peak_mv`` at ss: 15.7 us and 0.09 mV in ``signoff run signoff/canvell.toml`` of
+       2026-12-25 19:34 UTC. The wake-up at ss is longer than the first generation's 14.4 us, because the settled slew
+       at ss is 0.060 V/us (stretch row ``buf_slew``, listed in ``signoff/pending``).
+   * - F5
+     - bgr_core, bgr_opamp and bgr_startup are written by ``xschem/draw_bandgap.py``.
+     - low
+     - Not built yet.
+     - Nothing yet; ``review_open`` in ``signoff/pending``.
+   * - F6
+     - The one mismatch sample that overshoots at a restart peaks while S1, S1f and S2 are open.
+     - low
+     - None now; the start-up's redesign closes it.
+     - ``restart_mismatch`` in ``signoff/pending``.
+
+Review of the buffer plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A class-AB stage's gm follows its output current, so a zero that cancels the output pole at the
+       quiescent point collapses the margin at a few microamperes.
+     - high
+     - The output pole sits above the unity-gain frequency on its own (nine lvt units a side, Cc 3.4 pF), and
+       Rz of 75 kohm only moves the right-half-plane zero. Rz of two to three times 1/gm2 went unstable
+       with 1 uA sourced and was rejected (design notes, Class-AB buffer).
+     - Row ``buf_pm_loaded_deg`` (45 deg, the least of 1 and 2.5 uA out of and into VREF): 60.2, 76.3
+       and 47.5 deg at tt, ss and ff in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
+   * - G2
+     - The vbuf fault on its schematic alone is no longer caught once vbuf is drawn, and cutting output
+       units no longer cuts a class-AB stage's slew.
+     - high
+     - The slip is stage 1's tail with one unit of six (``tests/faults/vbuf_tail_one_unit.patch``). vbuf is
+       not drawn yet, so the patch changes its schematic alone; the layout half comes with vbuf's drawing
+       (``hard_macro`` in ``signoff/pending``).
+     - Two ``[[fault]]`` entries: ``wake_us`` (239 us, the wake-up never settles within the frame, at tt, ss
+       and ff) and ``model_wake_us`` (75 us at tt), on patched copies with ``signoff sim``.
+   * - G3
+     - ibias_buf's output device took the whole VDDA step, so even a perfect tail source left about
+       0.4 mV/V on HOLD.
+     - medium
+     - ibias_buf is a cascoded unit, and bias_gen's core mirrors are self-cascodes with MN2 cascoded.
+     - ``hold_step`` bench: ibias_buf moves 0.6 to 1.1%/V of VDDA. The held value's row misses (D9).
+   * - G4
+     - READY rose 26 to 27 us after PD fell, though VREF is within 1 mV at 10 to 14 us.
+     - medium
+     - READY rises at wake cycle 16, 19 us after PD falls, while the wake sample's tail runs on to cycle 23.
+     - The logic benches check READY at cycle 16; rows ``ready_us`` (18.99 us) and ``ready_error_mv`` (0.047
+       mV at tt) of the macro bench; ``make model`` counts the seeded wake-ups at READY.

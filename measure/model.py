@@ -254,22 +254,21 @@ def fit_buffer_wake(path, bias_delay, offset):
         except figures.NotSettled:
             return near, math.inf
 
-    def solve(low, high, measure, goal):
-        # bisection on a log scale; measure falls as its argument rises for slew, rises for tau
+    def solve(low, high, late, goal):
+        """Bisection on a log scale for the value at which late(value) is the goal, late rising with it."""
         for _ in range(30):
             middle = math.sqrt(low * high)
-            if measure(middle) > goal:
-                low, high = (middle, high) if measure is near_at else (low, middle)
+            if late(middle) > goal:
+                high = middle
             else:
-                low, high = (low, middle) if measure is near_at else (middle, high)
+                low = middle
         return math.sqrt(low * high)
 
+    # A faster slew makes the 90% crossing earlier, a longer time constant the 1 mV entry later
     slew, tau = 0.1e6, 1e-6
     for _ in range(6):
-        near_at = lambda value: marks(value, tau)[0]  # noqa: E731
-        slew = solve(1e3, 1e8, near_at, target_near)
-        settled_at = lambda value: marks(slew, value)[1]  # noqa: E731
-        tau = solve(1e-9, 1e-4, settled_at, target_settled)
+        slew = 1.0 / solve(1e-8, 1e-3, lambda inverse: marks(1.0 / inverse, tau)[0], target_near)
+        tau = solve(1e-9, 1e-4, lambda value: marks(slew, value)[1], target_settled)
     near, settled = marks(slew, tau)
     if abs(near - target_near) > 0.5e-6 or abs(settled - target_settled) > 0.05e-6:
         raise ValueError(f"the buffer's wake fit misses: 90% at {near * 1e6:.3g} against "

@@ -140,27 +140,29 @@ def test_extracted_core_is_found_after_a_listed_schematic(tmp_path):
     assert datasheet.netlist_of(tmp_path, "model") == "schematic"
 
 
+def model_cells(run, *lines):
+    """The model bench's cells.spice at tt in a run tree, with the given comment lines."""
+    folder = run / "spec" / "model" / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text("\n".join(["* The cells of bench model", *lines]) + "\n")
+
+
 def test_model_rows_are_tagged_model_but_judged_on_the_extraction(tmp_path):
-    folder = tmp_path / "spec" / "model" / "tt"
-    folder.mkdir(parents=True)
     row = {"name": "model_agree_pct", "figure": "model.agree_pct"}
-    (folder / "cells.spice").write_text(f"* The cells of bench model\n{datasheet.EXTRACTED_LINE}\n")
+    model_cells(tmp_path, datasheet.EXTRACTED_LINE)
     assert datasheet.tag_value(tmp_path, row, {"where": "tt"}) == "model"
     transistor = {"name": "transistor_wake", "figure": "model.transistor_wake_us"}
     assert datasheet.tag_value(tmp_path, transistor, {"where": "tt"}) == "extracted"
-    (folder / "cells.spice").write_text("* The cells of bench model\n* bias_gen\n")
+    model_cells(tmp_path, "* bias_gen")
     with pytest.raises(datasheet.DatasheetError, match="row model_agree_pct at tt"):
         datasheet.tag_value(tmp_path, row, {"where": "tt"})
 
 
 def test_buffer_slew_is_tagged_by_the_buffer_cell(tmp_path):
-    folder = tmp_path / "spec" / "model" / "tt"
-    folder.mkdir(parents=True)
     row = {"name": "buf_slew", "figure": "model.buf_step_slew_v_per_us"}
-    (folder / "cells.spice").write_text(f"* The cells of bench model\n* vbuf\n{datasheet.EXTRACTED_LINE}\n")
+    model_cells(tmp_path, "* vbuf", datasheet.EXTRACTED_LINE)
     assert datasheet.tag_value(tmp_path, row, {"where": "tt"}) == "schematic"
-    (folder / "cells.spice").write_text(f"* The cells of bench model\n{datasheet.BUFFER_LINE}\n"
-                                        f"{datasheet.EXTRACTED_LINE}\n")
+    model_cells(tmp_path, datasheet.BUFFER_LINE, datasheet.EXTRACTED_LINE)
     assert datasheet.tag_value(tmp_path, row, {"where": "tt"}) == "extracted"
 
 

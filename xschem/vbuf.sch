@@ -13,7 +13,7 @@ C {ipin.sym} -400 -220 0 0 {name=p7 lab=inn}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=out}
 T {BIAS AND INPUT STAGE} -40 -440 0 0 0.4 0.4 {}
 T {Every PMOS current source is a 1/4 unit of MB at the 50 nA that bias_gen sinks from ibias. L=4 holds a unit's current
-within 2%/V of its drain voltage, so the tail holds still when VDDA steps. The pair and the mirror are sized for about 2 mV
+within about 2.4%/V of its drain voltage. The pair and the mirror are sized for about 2 mV
 of offset sigma. The mirror is a unit of the output NMOS, so stage1 sits at the mirror diode's voltage when quiescent.} -40 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MB L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VDDA}
@@ -259,7 +259,7 @@ C {lab_pin.sym} 3340 200 0 0 {name=l146 lab=dn1}
 C {lab_pin.sym} 3380 230 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 3380 200 0 1 {name=l148 lab=VSS}
 T {OUTPUT STAGE} 3720 -440 0 0 0.4 0.4 {}
-T {Nine lvt units a side at about 50 nA each. gm2 of about 20 uS puts the output pole above the unity-gain frequency
+T {Nine lvt units a side at about 45 nA each. gm2 of about 18 uS puts the output pole above the unity-gain frequency
 into 10 pF on its own, and it only rises when the stage sources or sinks. The NMOS unit is the mirror's unit.} 3720 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3760 -250 0 0 {name=M7_1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3780 -280 0 1 {name=l149 lab=VDDA}
@@ -354,7 +354,7 @@ C {lab_pin.sym} 5340 200 0 0 {name=l255 lab=stage1}
 C {lab_pin.sym} 5380 230 0 1 {name=l256 lab=VSS}
 C {lab_pin.sym} 5380 200 0 1 {name=l257 lab=VSS}
 T {COMPENSATION} 3720 380 0 0 0.4 0.4 {}
-T {Cc of 3.4 pF on the 300 nA tail sets the unity-gain frequency near 160 kHz and the slew near 0.1 V/us at tt.
+T {Cc of 3.4 pF on the 300 nA tail sets the unity-gain frequency near 160 kHz and the slew near 0.09 V/us at tt.
 Rz of about 75 kohm (1.5/gm2 at tt) only moves the right-half-plane zero out; the zero it leaves sits above 1 MHz and
 cancels no pole. CPN couples gp to stage1 above about 100 kHz: when M7 sources a few uA, MFP starves,
 gp would turn into a second integrator and the loop would ring near 1 MHz.} 3720 420 0 0 0.2 0.2 {}
@@ -371,8 +371,9 @@ on the low-impedance out} 3980 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4160 600 0 0 {name=CPN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4160 570 0 1 {name=l218 lab=gp}
 C {lab_pin.sym} 4160 630 0 1 {name=l219 lab=stage1}
-T {1.5 pF, about ten times gp's
-own load; bottom plate on stage1} 4180 650 0 0 0.15 0.15 {}
+T {0.52 pF, bottom plate on stage1;
+1.5 pF left a 1.6 mV dip that
+lasted 2 us after each step} 4180 650 0 0 0.15 0.15 {}
 C {capa.sym} 4360 600 0 0 {name=C1 m=1 value=3f}
 C {lab_pin.sym} 4360 570 0 1 {name=l220 lab=stage1}
 C {lab_pin.sym} 4360 630 0 1 {name=l221 lab=VSS}
