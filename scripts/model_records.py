@@ -246,6 +246,9 @@ def main():
                      f"{fit['hold_cap_pf']:.2f} | {fit['buf_slew_v_per_us']:.3f} | {noise[corner]:.0f} |")
     lines += [
         "",
+        "The buffer slew is the model's, fitted on a cold start of the buffer that follows the model's own",
+        "HOLD. Where that start is not slew-limited the fit ends at its search bound of 100 V/us.",
+        "",
         f"## Hold over {FRAMES} frames",
         "",
         "Droop is VREF's change over each hold, from 5 us after S2 opens to the cycle before the next",
