@@ -377,7 +377,7 @@ The other items are not built yet: they have no fix in the project and no test c
        MN2 cascoded, and vbuf's tail units are 1/4.
      - ``hold_step`` bench, row ``hold_supply_mv_per_v``: missed after three recorded attempts (0.99 mV/V
        at tt as built, best 0.72 mV/V, ``doc/records``), because vbuf's offset now moves with VDDA
-       (design notes, Class-AB buffer). ibias_buf moves 0.6 to 1.1%/V. Listed in ``signoff/pending``.
+       (design notes, Class-AB buffer). ibias_buf moves 0.46 to 1.19%/V. Listed in ``signoff/pending``.
    * - S1
      - A start-up current sense referenced to a quarter of the bias current would read the low state as running.
      - high
@@ -486,7 +486,7 @@ Review of the buffer plan
        0.4 mV/V on HOLD.
      - medium
      - ibias_buf is a cascoded unit, and bias_gen's core mirrors are self-cascodes with MN2 cascoded.
-     - ``hold_step`` bench: ibias_buf moves 0.6 to 1.1%/V of VDDA. The held value's row misses (D9).
+     - ``hold_step`` bench: ibias_buf moves 0.87, 1.19 and 0.46%/V of VDDA at tt, ss and ff. The held value's row misses (D9).
    * - G4
      - READY rose 26 to 27 us after PD fell, though VREF is within 1 mV at 10 to 14 us.
      - medium
