@@ -340,13 +340,15 @@ The other items are not built yet: they have no fix in the project and no test c
      - medium
      - Six fast cycles at each refresh (frame cycles 239 to 244) before the ten-cycle tail,
        and the project's repair row at 0.15 mV, a quarter below 0.2 mV.
-     - ``repair`` bench, row ``repair_error_mv`` at ss: 0.014 mV in ``signoff run signoff/canvell.toml`` of 2026-12-25 15:00 UTC
+     - ``repair`` bench, row ``repair_error_mv`` at ss: 0.012 mV in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC
        (extracted).
    * - D3
      - Three of 30 mismatch samples overshoot at a refresh restart, because the start-up's voltage sense fires late from a low state with a equal to b.
      - medium
-     - Not built yet.
-     - Nothing yet; ``restart_mismatch`` in ``signoff/pending``.
+     - Not built yet: the start-up still senses a voltage near VBE.
+     - The restart over the 30 samples (``signoff sim signoff/canvell.toml startup --corner tt --samples 30`` of 2026-12-25 20:19 UTC, schematic) keeps every sample within 10%, the largest at
+       7.8%, since bias_gen's kick was softened; the current sense (S1) that removes the cause is in
+       ``review_open`` of ``signoff/pending``.
    * - D4
      - VREF overshoots its held value at every cold wake-up while vbuf recharges its Miller capacitor after slewing, and no row bounds the peak.
      - medium
@@ -449,7 +451,7 @@ Review of the filtered sample
      - The one mismatch sample that overshoots at a restart peaks while S1, S1f and S2 are open.
      - low
      - None now; the start-up's redesign closes it.
-     - ``restart_mismatch`` in ``signoff/pending``.
+     - The restart over the 30 samples (``signoff sim signoff/canvell.toml startup --corner tt --samples 30`` of 2026-12-25 20:19 UTC, schematic): no sample overshoots by more than 7.8%.
 
 Review of the buffer plan
 -------------------------

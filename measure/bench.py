@@ -56,6 +56,11 @@ class Frame:
     def held(self, values):
         return float(np.interp(self.held_time, self.time, values))
 
+    def ready(self, vref):
+        """PD release to READY rising (us), and VREF there against its held value (mV, magnitude)."""
+        rise = figures.rising_edge(self.time, self.signal("v(ready)"), self.release)
+        return (rise - self.release) * 1e6, abs(np.interp(rise, self.time, vref) - self.held(vref)) * 1e3
+
     def wake_time(self, vref):
         """PD release to VREF within 1 mV of its held value, and staying so until the refresh.
 
@@ -99,11 +104,9 @@ def macro(folder):
     refresh = (time >= fit_end) & (time <= frame.held_time)
     report("refresh_glitch_mv", float(np.max(np.abs(vref[refresh] - frame.held(vref)))) * 1e3)
 
-    # READY against the held value at its rising edge
-    ready = frame.signal("v(ready)")
-    ready_rise = figures.rising_edge(time, ready, frame.release)
-    report("ready_us", (ready_rise - frame.release) * 1e6)
-    report("ready_error_mv", abs(np.interp(ready_rise, time, vref) - frame.held(vref)) * 1e3)
+    ready_us, ready_error_mv = frame.ready(vref)
+    report("ready_us", ready_us)
+    report("ready_error_mv", ready_error_mv)
 
     # MID between S1 opening and S3 closing after the refresh
     mid = frame.signal("v(xdut.mid)")
@@ -339,13 +342,12 @@ def repair(folder):
 def ramp(folder):
     frame = Frame(folder / "ramp.dat")
     vref = frame.signal("v(vref)")
-    ready = frame.signal("v(ready)")
     report("ramp_wake_us", frame.wake_time(vref) * 1e6)
     report("ramp_wake_settled", frame.wake_settled)
     # READY must stay low while PD is held, and VREF must be in its band when READY rises
-    ready_rise = figures.rising_edge(frame.time, ready, frame.release)
-    report("ramp_ready_us", (ready_rise - frame.release) * 1e6)
-    report("ramp_ready_error_mv", abs(np.interp(ready_rise, frame.time, vref) - frame.held(vref)) * 1e3)
+    ready_us, ready_error_mv = frame.ready(vref)
+    report("ramp_ready_us", ready_us)
+    report("ramp_ready_error_mv", ready_error_mv)
 
 
 def supply_steps():

@@ -40,10 +40,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # BUFFER AT THE WAKE
 MODEL_STEP = 10e-9        # the model's own time step
 WAKE_ENABLE = 1e-6        # bias and buffer enable in the wake-like buffer run
-WAKE_STOP = 300e-6        # the buffer runs, long enough for a buffer with a sixth of its tail
+WAKE_STOP = 300e-6        # end of the buffer runs, long enough for a buffer with a sixth of its tail
 WAKE_TAIL_CYCLE = 13e-6   # phi_fast falls at wake cycle 13
 HOLD_POINT = 100e-9       # spacing of the HOLD source's points
 WAKE_NEAR = 0.9           # the fit matches the crossing of this fraction of the final value
+SLEW_SEARCH = (1e3, 1e8)  # V/s, the slew fit's search range
+TAU_SEARCH = (1e-9, 1e-4) # s, the time constant's
 
 
 # FITS
@@ -220,10 +222,18 @@ def model_buffer(time, hold, enable, slew, tau, offset):
 
 
 def wake_marks(time, vref, enable, final):
-    """Crossing of 90% of the final value and entry into the 1 mV band for good, in s after the enable."""
-    near = figures.rising_edge(time, (vref > WAKE_NEAR * final).astype(float), enable) - enable
-    settled = figures.settle_time(time, vref, enable, TAIL_BAND, final=final)
-    return near, settled
+    """Crossing of 90% of the final value and entry into the 1 mV band for good, in s after the enable.
+
+    A record that never crosses 90%, or is outside the band at its end, is infinitely late there.
+    """
+    near_level = (vref > WAKE_NEAR * final).astype(float)
+    if not np.any(near_level):
+        return math.inf, math.inf
+    near = figures.rising_edge(time, near_level, enable) - enable
+    try:
+        return near, figures.settle_time(time, vref, enable, TAIL_BAND, final=final)
+    except figures.NotSettled:
+        return near, math.inf
 
 
 def fit_buffer_wake(path, bias_delay, offset):
@@ -239,20 +249,14 @@ def fit_buffer_wake(path, bias_delay, offset):
     enable = figures.rising_edge(time, buf_en)
     final = final_value(time, vref, time[-1])
     target_near, target_settled = wake_marks(time, vref, enable, final)
+    if not math.isfinite(target_settled):
+        raise ValueError(f"{path}: VREF does not reach its final value to 1 mV within the record")
     bias_up = enable + bias_delay
     # the model is run only a little past the transistors' settling, which keeps the search short
     horizon = time <= min(time[-1], enable + target_settled + 20e-6)
 
     def marks(slew, tau):
-        # a trial that never gets near the final value within the horizon is infinitely late
-        steps, trace = model_buffer(time[horizon], hold[horizon], bias_up, slew, tau, offset)
-        if not np.any(trace > WAKE_NEAR * final):
-            return math.inf, math.inf
-        near = figures.rising_edge(steps, (trace > WAKE_NEAR * final).astype(float), enable) - enable
-        try:
-            return near, figures.settle_time(steps, trace, enable, TAIL_BAND, final=final)
-        except figures.NotSettled:
-            return near, math.inf
+        return wake_marks(*model_buffer(time[horizon], hold[horizon], bias_up, slew, tau, offset), enable, final)
 
     def solve(low, high, late, goal):
         """Bisection on a log scale for the value at which late(value) is the goal, late rising with it."""
@@ -267,8 +271,9 @@ def fit_buffer_wake(path, bias_delay, offset):
     # A faster slew makes the 90% crossing earlier, a longer time constant the 1 mV entry later
     slew, tau = 0.1e6, 1e-6
     for _ in range(6):
-        slew = 1.0 / solve(1e-8, 1e-3, lambda inverse: marks(1.0 / inverse, tau)[0], target_near)
-        tau = solve(1e-9, 1e-4, lambda value: marks(slew, value)[1], target_settled)
+        slew = 1.0 / solve(1.0 / SLEW_SEARCH[1], 1.0 / SLEW_SEARCH[0], lambda inverse: marks(1.0 / inverse, tau)[0],
+                           target_near)
+        tau = solve(*TAU_SEARCH, lambda value: marks(slew, value)[1], target_settled)
     near, settled = marks(slew, tau)
     if abs(near - target_near) > 0.5e-6 or abs(settled - target_settled) > 0.05e-6:
         raise ValueError(f"the buffer's wake fit misses: 90% at {near * 1e6:.3g} against "

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import figures  # noqa: E402
+from measure import figures, model  # noqa: E402
 from measure.model import MODEL_SOURCES  # noqa: E402
 from measure.wrdata import read_signal  # noqa: E402
 
@@ -247,7 +247,8 @@ def main():
     lines += [
         "",
         "The buffer slew is the model's, fitted on a cold start of the buffer that follows the model's own",
-        "HOLD. Where that start is not slew-limited the fit ends at its search bound of 100 V/us.",
+        f"HOLD. Where that start is not slew-limited the fit ends at its search bound of "
+        f"{model.SLEW_SEARCH[1] * 1e-6:g} V/us.",
         "",
         f"## Hold over {FRAMES} frames",
         "",

@@ -25,11 +25,11 @@ S1f and S2 are open and S3 ties MID to VREF, so S2 sees only the buffer's offset
 leaks.
 
 vbuf is a two-stage Miller follower with a low-threshold PMOS input pair and a class-AB output
-stage. A floating pair sets the output devices' quiescent current (about 0.4 uA each at tt)
-through two translinear loops, and either device sources or sinks several microamperes on
-demand, so stage 1 never rails and the wake-up settles without overshoot. The whole buffer
-draws about 0.87 uA at tt. bias_gen feeds it 50 nA through a cascoded sink that holds still
-against VDDA.
+stage. A floating pair sets the output devices' quiescent current through two translinear
+loops, and either device sources or sinks several microamperes on demand, so stage 1 never
+rails and the wake-up settles without overshoot. The whole buffer draws 0.87 uA at tt (stab
+bench, schematic, in the sign-off run of the results below). bias_gen feeds it 50 nA through a
+cascoded sink.
 
 ## Pins
 

@@ -218,10 +218,9 @@ The picture is drawn by `scripts/layout_png.py` from the GDS that the Tcl script
 The pending list reads:
 
 ```
-canvell:spec:hold_supply_mv_per_v    missed after three recorded attempts (doc/records/hold_supply_1.md to _3.md): the held VREF moves 0.99 mV/V at tt for a 0.18 V VDDA step against 0.25 (hold_step bench, schematic vbuf and bias_gen, extracted core); the best attempt gave 0.72 mV/V and cost the follower's phase margin; vbuf's offset gives 0.78 mV/V of it, because the output stage's quiescent current moves 25 to 47%/V with VDDA and stage 1, loaded by the floating pair, has a gain of about 23; HOLD itself moves 0.19 mV/V; ibias_buf holds within 0.9%/V
+canvell:spec:hold_supply_mv_per_v    missed after three recorded attempts (doc/records/hold_supply_1.md to _3.md): the held VREF moves 0.99 mV/V at tt for a 0.18 V VDDA step against 0.25 (hold_step bench, schematic vbuf and bias_gen, extracted core); the best attempt gave 0.72 mV/V and cost the follower's phase margin; vbuf's offset gives 0.78 mV/V of it, because the output stage's quiescent current moves 25 to 47%/V with VDDA and stage 1, loaded by the floating pair, has a gain of about 23; HOLD itself moves 0.19 mV/V; ibias_buf moves at most 1.19%/V (ss)
 vref_3sigma_stretch    missed after three recorded attempts (design notes, Bandgap, second cut): sigma of VREF over 30 fixed seeds is 11.9 mV at tt against 8.333, VBG 12.5 and vbuf's offset 2.4 (mc bench, schematic, signoff run signoff/canvell.toml of 2026-12-25 19:34 UTC); the new devices of bias_gen and vbuf change which draw each seed gives, and 10.6 mV before lies within the spread of a 30-sample sigma; the op-amp's low-threshold input pair gives most of VBG's spread
 sampled_noise_stretch    missed: the plan's 150 uV rms stretch figure; the filtered sample gives 209.5 uV rms at ff (171 to 210 over the corners; noise bench, schematic, signoff run signoff/canvell.toml of 2026-12-25 19:34 UTC)
-restart_mismatch    open: over the 30 fixed mismatch seeds at tt, 29 samples restart within 10% of VBG's final value (the largest 9.7%) and one overshoots by 19.8% (signoff sim signoff/canvell.toml startup --corner tt --samples 30, schematic, of 2026-12-25 on the filtered sample; 11%, 23% and 61% in three samples before it); the current-sensing start-up of the second generation is to close it
 hard_macro    not built yet: vbuf, bias_gen and the sequencer have no layout, so there is no macro GDS or LEF (architecture, Layout)
 review_open    not built yet: findings S1 (start-up current sense reference), S5 (mismatch contributions), F2 (refresh glitch at ss, 0.3 mV row), F5 (the bandgap leaves written by a script) and F6 (the overshooting restart) of the design review have no fix or test yet (design review, Review of the drawn core and Review of the filtered sample)
 buf_slew_stretch    missed: the plan's 0.1 V/us for a 0.6 V step with the bias settled; 0.093 V/us at tt and 0.060 at ss (model bench, schematic vbuf, signoff sim of 2026-12-25), because Cc stays at 3.4 pF for the phase margin at ff; the cold wake-up is within 16 us at ss

@@ -27,6 +27,10 @@ kept in the project. The entries on the second cut of the bandgap follow those o
   between 0.5 and 0.7 V in it. Node sets near VBE made it worse (VBG at 1.74 V), so there are none.
 - **`reset` restores the deck's `.temp`.** A temperature set with `option temp` before `reset`
   is lost. Fix: the tc bench sets it after each `reset`.
+- **Two runs of one bench shared a run folder.** `signoff sim` writes every run of a bench to
+  `build/signoff/canvell.sim.BENCH`, so two corners of the wake bench started side by side gave a
+  corrupt record (25.1 us and a 132 mV peak at ss), and a second model run stopped on the first's
+  lock. Fix: runs of one bench go one after the other, or each gets its own `--out` folder.
 - **Trapezoidal ringing.** Currents through zero-volt ammeters alternated between 10 and 205 nA
   from one time point to the next at tt, which read as a 23 us bias start-up. Fix: every run
   uses `method=gear`.
@@ -414,7 +418,10 @@ extracted core, and from block decks of bias_gen and vbuf alone, which are not k
   times its final value for 50 ns, the op-amp swung the mirror gate too far, and with HOLD on VBG
   the bandgap's cold start fell into its zero state until the start-up kick released it, with VBG at
   1.5 V and VREF 21 mV above its held value. Fix: bias_gen's kick device MN6 is L=4. The bandgap's
-  cold start at ss now takes 8.3 us against the 10 us row (startup bench).
+  cold start at ss now takes 8.3 us against the 10 us row (startup bench). With the softer bias
+  every one of the 30 mismatch samples at tt restarts within 10% of VBG's final value, the largest
+  at 7.8%, where one overshot by 19.8% before (`signoff sim signoff/canvell.toml startup --corner tt
+  --samples 30`, schematic). The start-up's voltage sense is unchanged, so this is margin, not a fix.
 - **The settled slew misses the plan.** A 0.6 V step with the bias settled slews at 0.093 V/us at tt
   and 0.060 V/us at ss, against the plan's 0.1 V/us, because Cc stays at 3.4 pF for the margin at
   ff. The cold wake-up is within 16 us at ss all the same, because stage 1 comes up with HOLD.
