@@ -23,7 +23,7 @@ xio VDDD 0 logic_high logic_high logic_high logic_high logic_high logic_high 0 l
 * source and a zero current source there leave the operating point untouched.
 xcore VDDA 0 bg_en gate a b vbg bgr_core
 xamp VDDA 0 bg_en ibias_amp b a amp_out bgr_opamp
-xstart VDDA 0 bg_en a bgr_startup
+xstart VDDA 0 bg_en ibias_amp gate a bgr_startup
 vprobe_bgr gate amp_out dc 0 ac 0
 iprobe_bgr 0 gate dc 0 ac 0
 cwire_gate gate 0 6f

@@ -10,12 +10,17 @@ set p_row {
     MP4 {w 0.42 l 1} VDDA inject kick_n
     MP5 {w 0.42 l 0.25} inject a bg_en_n
     MP7 {w 0.42 l 0.25} VDDA bg_en_n bg_en
+    MP6 {w 2 l 8} VDDA sense gate
 }
 set n_row {
     MN1 {w 0.42 l 4} VSS kick a
     MN9 {w 0.42 l 0.15} VSS kick_n kick
     MN7 {w 0.42 l 0.15} VSS kick bg_en_n
     MN10 {w 0.42 l 0.15} VSS bg_en_n bg_en
+    MN5 {w 0.42 l 1} VSS kick sense
+    MN2_1 {w 2 l 2} VSS sense ibias
+    MN2_2 {w 2 l 2} VSS sense ibias
+    MN2_3 {w 2 l 2} VSS sense ibias
 }
 set cap {w 10 l 10}                     ;# MN8, gate on kick
 
@@ -24,8 +29,8 @@ set cap {w 10 l 10}                     ;# MN8, gate on kick
 # MN8 stands at the west end of the NMOS row; the channel between the rows holds
 # one track a net, in this order from the north.
 set strap_width 2.0
-set tracks {inject a kick_n kick bg_en_n bg_en}
-set track_pitch 1.0
+set tracks {gate sense inject a kick_n kick bg_en_n bg_en ibias}
+set track_pitch 0.6
 set gap 0.6                             ;# between guard rings of neighbours
 set x0 0.3
 
@@ -108,35 +113,50 @@ foreach key {source drain} {
 }
 
 # PMOS ROW
-# North rings on one line under the VDDA rail, all devices clear of MN8
+# North rings on one line under the VDDA rail. Devices over MN8 clear it, and the
+# channel under the row holds every track.
 set probe_p [dict create]
 foreach {name size source drain gate} $p_row {
     if {![dict exists $probe_p $size]} {dict set probe_p $size [probe_mos p $size {*}$p_options]}
 }
+set channel_top [expr {$n_ring_top + 1.0 + ([llength $tracks] - 1) * $track_pitch + 0.9}]
+set cap_east [expr {$cap_x + $half_x}]
 set p_ring_y 0
-dict for {size geometry} $probe_p {
-    set reach [expr {[lindex [dict get $geometry north] 1] + [lindex [dict get $geometry half] 1]}]
-    set p_ring_y [expr {max($p_ring_y, $cap_top + 0.6 + $reach)}]
-}
 set x $x0
-set nwell_bottom $p_ring_y
+foreach {name size source drain gate} $p_row {
+    set geometry [dict get $probe_p $size]
+    lassign [dict get $geometry half] half half_height
+    set north [lindex [dict get $geometry north] 1]
+    if {$x < $cap_east} {set p_ring_y [expr {max($p_ring_y, $cap_top + 0.6 + $north + $half_height)}]}
+    set p_ring_y [expr {max($p_ring_y, $channel_top + $north - [lindex [dict get $geometry south] 1])}]
+    set x [expr {$x + 2 * $half + $gap}]
+}
+
+# Each device gets its own stretch of nwell down to its bottom; the stretches abut
+set nwells {}
+set x $x0
 set p_south $p_ring_y
 foreach {name size source drain gate} $p_row {
     set geometry [dict get $probe_p $size]
-    set half [lindex [dict get $geometry half] 0]
+    lassign [dict get $geometry half] half half_height
+    set west [expr {$x == $x0 ? $x0 : $x - $gap / 2.0}]
     set x [expr {$x + $half}]
     set y [expr {$p_ring_y - [lindex [dict get $geometry north] 1]}]
     place_device $name sky130_fd_pr__pfet_01v8 $x $y 0 {*}$size nf 1 {*}$p_options
     record $name $x $y $size $geometry
     set p_south [expr {min($p_south, $y + [lindex [dict get $geometry south] 1])}]
-    set nwell_bottom [expr {min($nwell_bottom, $y - [lindex [dict get $geometry half] 1])}]
-    set nwell_top [expr {$y + [lindex [dict get $geometry half] 1]}]
+    set nwell_top [expr {$y + $half_height}]
+    lappend nwells [list $west [expr {$y - $half_height}] [expr {$x + $half + $gap / 2.0}]]
     set x [expr {$x + $half + $gap}]
 }
 set width [expr {$x - $gap + 0.6}]
 set p_gate_y [lindex [at MP1 gate] 1]
 set height [expr {$p_gate_y + 0.185 + 0.3 + $strap_width}]
-rect nwell $x0 $nwell_bottom [expr {$width - 0.6}] $nwell_top
+lset nwells end 2 [expr {$width - 0.6}]
+foreach stretch $nwells {
+    lassign $stretch west bottom east
+    rect nwell $west $bottom $east $nwell_top
+}
 
 # TRACKS
 set track_top [expr {$p_south - 0.9}]
@@ -190,8 +210,9 @@ vwire metal1 $x $y $ty
 via1 $x $ty
 reach kick $x
 
-# a and bg_en leave through the east edge
-foreach net {a bg_en} {reach $net [expr {$width - 0.14}]}
+# a, bg_en and gate leave through the east edge, ibias through the west edge
+foreach net {a bg_en gate} {reach $net [expr {$width - 0.14}]}
+reach ibias 0.14
 dict for {net xs} $ends {
     set xs [lsort -real $xs]
     hwire metal2 [dict get $track_y $net] [lindex $xs 0] [lindex $xs end]
@@ -211,9 +232,11 @@ for {set x 1.5} {$x < $width - 1.0} {set x [expr {$x + 4.0}]} {
 # PORTS
 pin VDDA 1 metal3 0 $vdda_y $width $height
 pin VSS 2 metal3 0 0 $width $strap_width
-foreach {net index} {bg_en 3 a 4} {
+foreach {net index} {bg_en 3 gate 5 a 6} {
     set y [dict get $track_y $net]
     pin $net $index metal2 [expr {$width - 0.5}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]
 }
+set y [dict get $track_y ibias]
+pin ibias 4 metal2 0 [expr {$y - 0.25}] 0.5 [expr {$y + 0.25}]
 
 layout_end bgr_startup build/layout

@@ -8,13 +8,14 @@ addpath build/layout
 set leaf_size {
     bgr_core    {98.0 53.65}
     bgr_opamp   {129.615 35.26}
-    bgr_startup {57.41 16.835}
+    bgr_startup {67.97 17.25}
     tswitch     {42.4 30.205}
     hold_cap    {49.34 46.42}
 }
 set core_pin_y {bg_en 36.64 gate 47.15 a 48.15 b 49.15 vbg 50.15}
 set opamp_ibias_y 14.77
-set startup_pin_y {a 11.055 bg_en 7.055}
+set startup_pin_y {gate 11.07 a 9.27 bg_en 6.87}
+set startup_ibias_y 6.27
 set switch_pin_x {phi_fast 1.3 phi_out 9.1 phi_tie 16.9 phi_in 24.7 vbg 33.8 mid 36.4 vref 39.0}
 set switch_hold {42.05 5.8}
 set switch_vdda_x {2.6 5.2}             ;# VDDA risers ending at the upper edge
@@ -23,7 +24,7 @@ set switch_vss_y 0.34
 set hold_bar {10.585 21.81 38.755 24.61}
 
 set strap_width 2.0
-set channel_width 6.0
+set channel_width 7.0
 set switch_gap 1.0                      ;# bgr_core to tswitch
 set hold_gap 1.5                        ;# tswitch's hold pin to the bottom plate of hold_cap
 
@@ -80,11 +81,12 @@ place_leaf xswitch tswitch $switch_x $switch_y
 place_leaf xhold hold_cap $hold_x 0
 
 # CHANNEL
-# VSS and VDDA cross the start-up's a and bg_en lines on metal4 spines
+# VSS and VDDA cross the start-up's a, bg_en and gate lines on metal4 spines
 set vss_spine [expr {$column_east + 1.0}]
 set vdda_spine [expr {$column_east + 2.5}]
 set a_line [expr {$column_east + 4.0}]
 set bg_en_line [expr {$column_east + 5.0}]
+set gate_line [expr {$column_east + 6.0}]
 
 # straps across the channel: VSS of the start-up and bgr_core, VDDA of the op-amp and bgr_core
 rect metal3 $column_east 0 $core_x $strap_width
@@ -109,8 +111,8 @@ foreach {net core_net} {out gate inn a inp b bg_en bg_en} {
     hwire metal2 $y [expr {$column_east - 0.5}] [expr {$core_x + 0.5}] 0.5
 }
 
-# start-up's a and bg_en up the channel
-foreach {net line} [list a $a_line bg_en $bg_en_line] {
+# start-up's a, bg_en and gate up the channel
+foreach {net line} [list a $a_line bg_en $bg_en_line gate $gate_line] {
     set y [dict get $startup_pin_y $net]
     hwire metal2 $y [expr {$column_east - 0.5}] [expr {$line + 0.14}] 0.5
     via2 $line $y
@@ -122,6 +124,16 @@ foreach {net line} [list a $a_line bg_en $bg_en_line] {
 # bg_en on to the south edge, under the VSS strap on metal2
 set y [dict get $startup_pin_y bg_en]
 vwire metal2 $bg_en_line 0 $y 0.3
+
+# ibias from the start-up's west edge round the op-amp's west edge to its pin
+set ibias_line -1.5                     ;# clear of the op-amp's MIM bottom plates on metal3
+set opamp_ibias [expr {$opamp_y + $opamp_ibias_y}]
+set startup_x [expr {$column_east - $startup_width}]
+hwire metal2 $startup_ibias_y $ibias_line [expr {$startup_x + 0.5}]
+via2 $ibias_line $startup_ibias_y
+vwire metal3 $ibias_line $startup_ibias_y $opamp_ibias
+via2 $ibias_line $opamp_ibias
+hwire metal2 $opamp_ibias [expr {$ibias_line - 0.3}] 0.6
 
 # T-SWITCH
 proc switch_xy {x y} {
@@ -175,8 +187,7 @@ hwire metal4 $hold_y [expr {$hold_pin_x - 0.21}] [expr {$hold_x + [lindex $hold_
 pin VDDA 1 metal3 $column_east $vdda_y1 $core_x $core_height
 pin VSS 2 metal3 $column_east 0 $core_x $strap_width
 pin bg_en 3 metal2 [expr {$bg_en_line - 0.15}] 0 [expr {$bg_en_line + 0.15}] 0.5
-set y [expr {$opamp_y + $opamp_ibias_y}]
-pin ibias 4 metal2 0 [expr {$y - 0.14}] 0.6 [expr {$y + 0.14}]
+pin ibias 4 metal2 [expr {$ibias_line - 0.3}] [expr {$opamp_ibias - 0.15}] [expr {$ibias_line + 0.3}] [expr {$opamp_ibias + 0.15}]
 set index 5
 foreach net {phi_fast phi_out phi_in phi_tie} {
     lassign [switch_xy [dict get $switch_pin_x $net] 0] x bottom

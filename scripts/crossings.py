@@ -19,6 +19,9 @@ CROSSINGS = {
     "ff_cold": BLOCK_BENCHES,
     "sf": BLOCK_BENCHES,
     "fs": BLOCK_BENCHES,
+    "tt_hot_highvdd": BLOCK_BENCHES,
+    "sf_hot_highvdd": BLOCK_BENCHES,
+    "fs_hot_highvdd": BLOCK_BENCHES,
     "tt_vddd_low": ("macro",),
     "tt_vddd_high": ("macro",),
 }

@@ -13,7 +13,7 @@ xleaves VDDA VSS bg_en ibias phi_fast phi_out phi_in phi_tie vbg mid hold vref g
 xcore VDDA VSS bg_en gate a b vbg bgr_core
 * b on the non-inverting input, so the loop through Q2 and R0 is the negative one
 xamp VDDA VSS bg_en ibias b a gate bgr_opamp
-xstart VDDA VSS bg_en a bgr_startup
+xstart VDDA VSS bg_en ibias gate a bgr_startup
 
 * SAMPLE AND HOLD
 xswitch VDDA VSS phi_fast phi_out phi_in phi_tie vbg mid hold vref tswitch

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the bandgap leaves (bgr_core, bgr_opamp, bgr_startup) as xschem schematics.
+"""Write the bandgap leaves bgr_core and bgr_opamp as xschem schematics.
 
 The leaves are regular arrays of unit devices, so they are typed out from the tables
 below. Edit the tables and rerun: python3 xschem/draw_bandgap.py
@@ -173,32 +173,6 @@ def opamp():
     sheet.write()
 
 
-# START-UP
-def startup():
-    sheet = Sheet("bgr_startup", [("iopin", "VDDA"), ("iopin", "VSS"), ("ipin", "bg_en"), ("iopin", "a")], None)
-    sheet.group("VBE SENSE", "Starved inverter on node a. Two 20 um PMOS in series keep its current to tens of nA, "
-                "and the 0.42/4 NMOS puts the trip point below VBE at fs and 70 C")
-    sheet.mos("pfet_01v8", "MP1", "load", "a", "VDDA", "VDDA", 0.6, 20)
-    sheet.mos("pfet_01v8", "MP2", "kick", "a", "load", "VDDA", 0.6, 20)
-    sheet.mos("nfet_01v8", "MN1", "kick", "a", "VSS", "VSS", 0.42, 4)
-    sheet.group("KICK DELAY", "kick is held low while bg_en is low and then rises through the starved PMOS into "
-                "about 0.9 pF of gate. At a refresh node a is up long before kick, so the start-up stays quiet, and "
-                "only a core that stays off is kicked")
-    sheet.mos("nfet_01v8", "MN7", "kick", "bg_en_n", "VSS", "VSS", 0.42, 0.15)
-    sheet.mos("nfet_01v8", "MN8", "VSS", "kick", "VSS", "VSS", 10, 10)
-    sheet.group("INJECTOR", "While kick is high a current of a few uA lifts node a to the trip point. The op-amp "
-                "then sees a above b and drives the mirror gate down itself")
-    sheet.mos("pfet_01v8", "MP3", "kick_n", "kick", "VDDA", "VDDA", 0.42, 0.25)
-    sheet.mos("nfet_01v8", "MN9", "kick_n", "kick", "VSS", "VSS", 0.42, 0.15)
-    sheet.mos("pfet_01v8", "MP4", "inject", "kick_n", "VDDA", "VDDA", 0.42, 1)
-    sheet.mos("pfet_01v8", "MP5", "a", "bg_en_n", "inject", "VDDA", 0.42, 0.25)
-    sheet.group("ENABLE", "Complement of bg_en on VDDA; L = 0.25 on the PMOS keeps its leakage low")
-    sheet.mos("pfet_01v8", "MP7", "bg_en_n", "bg_en", "VDDA", "VDDA", 0.42, 0.25)
-    sheet.mos("nfet_01v8", "MN10", "bg_en_n", "bg_en", "VSS", "VSS", 0.42, 0.15)
-    sheet.write()
-
-
 if __name__ == "__main__":
     core()
     opamp()
-    startup()
