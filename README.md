@@ -45,7 +45,7 @@ cascoded sink.
 
 The enables reach PMOS devices on VDDA without level shifters. With VDDD 0.36 V below VDDA (the
 whole of both ranges) at ff and 70 C, those devices leak 4 to 5 nA each instead of picoamperes,
-the bias currents fall by 8% and VREF moves by less than 0.1 mV. The margin ends near 0.45 V,
+the bias currents fall by 8%, which moves vbuf's offset. The margin ends near 0.45 V,
 where the bias currents fall by 42% (`make crossings`, corner `tt_vddd_low`, and a static sweep of
 VDDD recorded in the design notes). VDDD above VDDA moves nothing.
 

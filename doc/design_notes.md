@@ -286,7 +286,7 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
 
   | VDDD below VDDA | ff, 70 C | tt, 27 C |
   |---|---|---|
-  | 0.36 V | enable PMOS devices leak 4 to 5 nA each; vbuf and op-amp bias fall 8%; VREF moves +0.055 mV | bias -0.9%; VREF unchanged |
+  | 0.36 V | enable PMOS devices leak 4 to 5 nA each; vbuf and op-amp bias fall 8% | bias -0.9%; VREF unchanged |
   | 0.48 V | bias -42%; VREF +1.0 mV | bias -5.7%; VREF +0.07 mV |
   | 0.58 V | VREF -39 mV | bias -25%; VREF +0.7 mV |
 
