@@ -8,7 +8,8 @@ set p_row {
     MP2 {w 0.6 l 20} load kick a
     MP3 {w 0.42 l 0.25} VDDA kick_n kick
     MP4 {w 0.42 l 1} VDDA inject kick_n
-    MP5 {w 0.42 l 0.25} inject a bg_en_n
+    MP8 {w 0.42 l 0.25} inject gated sense
+    MP5 {w 0.42 l 0.25} gated a bg_en_n
     MP7 {w 0.42 l 0.25} VDDA bg_en_n bg_en
     MP6 {w 2 l 8} VDDA sense gate
 }
@@ -17,10 +18,8 @@ set n_row {
     MN9 {w 0.42 l 0.15} VSS kick_n kick
     MN7 {w 0.42 l 0.15} VSS kick bg_en_n
     MN10 {w 0.42 l 0.15} VSS bg_en_n bg_en
-    MN5 {w 0.42 l 1} VSS kick sense
-    MN2_1 {w 2 l 2} VSS sense ibias
-    MN2_2 {w 2 l 2} VSS sense ibias
-    MN2_3 {w 2 l 2} VSS sense ibias
+    MN2_1 {w 1.75 l 1} VSS sense ibias
+    MN2_2 {w 1.75 l 1} VSS sense ibias
 }
 set cap {w 10 l 10}                     ;# MN8, gate on kick
 
@@ -194,10 +193,12 @@ foreach row [list $p_row $n_row] {
     }
 }
 
-# MP1 and MP2 share their gate, and MP1's drain is MP2's source
-lassign [at MP1 drain] x1 y
-lassign [at MP2 source] x2 y
-rect metal1 [expr {$x1 - 0.115}] [expr {$y - 0.15}] [expr {$x2 + 0.115}] [expr {$y + 0.15}]
+# MP1 and MP2 share their gate, and MP1's drain is MP2's source, as MP8's drain is MP5's
+foreach {first second} {MP1 MP2 MP8 MP5} {
+    lassign [at $first drain] x1 y
+    lassign [at $second source] x2 y
+    rect metal1 [expr {$x1 - 0.115}] [expr {$y - 0.15}] [expr {$x2 + 0.115}] [expr {$y + 0.15}]
+}
 lassign [at MP1 gate] x1 y
 lassign [at MP2 gate] x2 y
 set bar [expr {[dict get $devices MP1 size l] / 2.0 - 0.2}]

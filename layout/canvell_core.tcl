@@ -8,14 +8,14 @@ addpath build/layout
 set leaf_size {
     bgr_core    {98.0 53.65}
     bgr_opamp   {129.615 35.26}
-    bgr_startup {67.97 17.25}
+    bgr_startup {70.78 17.0}
     tswitch     {42.4 30.205}
     hold_cap    {49.34 46.42}
 }
 set core_pin_y {bg_en 36.64 gate 47.15 a 48.15 b 49.15 vbg 50.15}
 set opamp_ibias_y 14.77
-set startup_pin_y {gate 11.07 a 9.27 bg_en 6.87}
-set startup_ibias_y 6.27
+set startup_pin_y {gate 10.82 a 9.02 bg_en 6.62}
+set startup_ibias_y 6.02
 set switch_pin_x {phi_fast 1.3 phi_out 9.1 phi_tie 16.9 phi_in 24.7 vbg 33.8 mid 36.4 vref 39.0}
 set switch_hold {42.05 5.8}
 set switch_vdda_x {2.6 5.2}             ;# VDDA risers ending at the upper edge
