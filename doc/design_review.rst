@@ -168,11 +168,10 @@ sign-off run. Every figure below is from the schematic unless it says extracted,
        rises through its starved PMOS into 0.9 pF, so it stays quiet at a refresh. The gate pull
        of the first cut is gone.
      - ``startup`` bench, restart with S1 open and S3 closed, project row
-       ``bgr_restart_peak_pct`` (at most 10%): 0% at tt and ss, 2.7% at ff
-       (``signoff run signoff/canvell.toml`` of 2026-12-25 15:00 UTC, schematic). Over the 30
-       fixed mismatch seeds at tt (``signoff sim signoff/canvell.toml startup --samples 30``),
-       29 samples restart within 10% and one overshoots by 19.8% with the filtered sample
-       (three by 11%, 23% and 61% before it); this stands in ``signoff/pending``.
+       ``bgr_restart_peak_pct`` (at most 10%): 0% at tt, ss and ss_hot, 0.4% at ff
+       (``signoff run signoff/canvell.toml`` of 2026-12-26 04:33 UTC, schematic). Over the 30
+       fixed mismatch seeds at tt (``signoff sim signoff/canvell.toml startup --samples 30`` of
+       2026-12-26 04:19 UTC) every sample restarts within 10%, the largest at 6.8% (D3).
    * - C2
      - VREF sigma of 16.3 mV over 30 seeds against the stretch figure of 8.33 mV.
      - high
@@ -295,9 +294,9 @@ Review of the drawn core
 The first generation, drawn, extracted and signed off, was read with its sign-off reports, its
 netlists leaf by leaf, its waveforms and a noise spectrum of the tracking state; the items
 marked S come from a reading of the second generation's plan. The filtered sample and the tidy-up
-answer D1, D2, D8 and S4, and the class-AB buffer with the cascoded bias answers D4, D5, D9, S2 and S3.
-The other items are not built yet: they have no fix in the project and no test covers them, and
-``signoff/pending`` lists them.
+answer D1, D2, D8 and S4, the class-AB buffer with the cascoded bias answers D4, D5, D9, S2 and S3, and
+the start-up's current sense answers S1 in part. The other items are not built yet: they have no fix in
+the project and no test covers them, and ``signoff/pending`` lists them.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +314,7 @@ The other items are not built yet: they have no fix in the project and no test c
      - The row is met by the filtered sample (D2) and the entry is removed. A later
        ``out_of_reach`` names three committed records of the attempts.
      - Row ``sampled_noise`` of ``signoff/canvell.toml``, met at every corner in
-       ``signoff run signoff/canvell.toml`` of 2026-12-25 15:00 UTC: 190, 174 and 211 uV rms at tt, ss and ff (schematic).
+       ``signoff run signoff/canvell.toml`` of 2026-12-26 04:33 UTC: 188, 171, 209 and 185 uV rms at tt, ss, ff and ss_hot (schematic).
    * - D2
      - Sampled noise of 363, 320 and 414 uV rms at tt, ss and ff sent 29, 16 and 48 of the
        model's 500 seeded wake-ups outside 1 mV of the value held after the first refresh.
@@ -340,28 +339,27 @@ The other items are not built yet: they have no fix in the project and no test c
      - medium
      - Six fast cycles at each refresh (frame cycles 239 to 244) before the ten-cycle tail,
        and the project's repair row at 0.15 mV, a quarter below 0.2 mV.
-     - ``repair`` bench, row ``repair_error_mv`` at ss: 0.012 mV in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC
+     - ``repair`` bench, row ``repair_error_mv`` at ss: 0.012 mV in ``signoff run signoff/canvell.toml`` of 2026-12-26 04:33 UTC
        (extracted).
    * - D3
      - Three of 30 mismatch samples overshoot at a refresh restart, because the start-up's voltage sense fires late from a low state with a equal to b.
      - medium
-     - Not built yet: the start-up still senses a voltage near VBE.
-     - The restart over the 30 samples (``signoff sim signoff/canvell.toml startup --corner tt --samples 30`` of 2026-12-25 20:19 UTC, schematic) keeps every sample within 10%, the largest at
-       7.8%, since bias_gen's kick was softened; the current sense (S1) that removes the cause is in
-       ``review_open`` of ``signoff/pending``.
+     - Not built yet: a low state still waits for kick's delay before it is rescued, though the current sense (S1) now keeps the injector off while the core runs.
+     - The restart over the 30 samples (``signoff sim signoff/canvell.toml startup --corner tt --samples 30`` of 2026-12-26 04:19 UTC, schematic) keeps every sample within 10%, the largest at
+       6.8%; ``review_open`` in ``signoff/pending``.
    * - D4
      - VREF overshoots its held value at every cold wake-up while vbuf recharges its Miller capacitor after slewing, and no row bounds the peak.
      - medium
      - vbuf's output stage is class AB: a floating pair drives both output devices, which source and sink several
        microamperes on demand, so stage 1 never rails and the wake-up has no Miller recovery.
-     - Row ``wake_peak_mv`` (at most 10 mV), wake bench on the extracted core: 0.07, 0.09 and 1.7 mV at tt, ss and
-       ff in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
+     - Row ``wake_peak_mv`` (at most 10 mV), wake bench on the extracted core: 0.08, 0.09, 1.7 and 0.10 mV at tt, ss,
+       ff and ss_hot in ``signoff run signoff/canvell.toml`` of 2026-12-26 04:33 UTC.
    * - D5
      - Most of the average current is always on, in vbuf's output stage sized for the wake's slew.
      - medium
      - vbuf draws 0.87 uA at tt instead of 1.6 uA, and bias_gen sinks 50 nA for it instead of 100 nA.
      - Rows ``iavg_budget_ua`` (3.0 uA at tt, 27 C), ``iavg_hot_ua`` (3.5 uA at tt, 70 C) and ``buf_iq_ua``
-       (1.0 uA at tt): 2.52 uA, 2.97 uA and 0.87 uA in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
+       (1.0 uA at tt): 2.54 uA, 3.00 uA and 0.87 uA in ``signoff run signoff/canvell.toml`` of 2026-12-26 04:33 UTC.
    * - D6
      - The untrimmed spread of VREF over 30 seeds misses the stretch row, and part of it falls outside the every-corner window.
      - medium
@@ -383,20 +381,23 @@ The other items are not built yet: they have no fix in the project and no test c
    * - S1
      - A start-up current sense referenced to a quarter of the bias current would read the low state as running.
      - high
-     - Not built yet.
-     - Nothing yet; ``review_open`` in ``signoff/pending``.
+     - One mirror unit against two L=1 units on the op-amp's bias line, 0.50 to 0.63 of the working unit current
+       at every process corner at 0 and 70 C, where the low state carries a quarter to a third (design notes,
+       Bandgap, second cut). The sense vetoes the injector; MN1 still ends a rescue.
+     - Row ``bgr_restart_peak_pct`` and the restart over the 30 samples at tt (6.8%, D3). The release from a
+       held low state has no bench yet; ``review_open`` in ``signoff/pending``.
    * - S2
      - Releasing a boosted buffer bias during the wake-up would pull VREF down and slow the wake-up.
      - high
      - No bias mode change: vbuf has one bias state, and its class-AB output slews from its quiescent point.
-     - Rows ``wake_us``, ``wake_peak_mv`` and ``model_agree_pct`` at every corner in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
+     - Rows ``wake_us``, ``wake_peak_mv`` and ``model_agree_pct`` at every corner in ``signoff run signoff/canvell.toml`` of 2026-12-26 04:33 UTC.
    * - S3
      - One nulling resistor cannot compensate the buffer in two bias states.
      - medium
      - One small-signal state. Rz (75 kohm, about 1.5/gm2) only moves the right-half-plane zero, and the
        output pole sits above the unity-gain frequency on its own.
-     - Rows ``buf_pm_deg`` and ``buf_pm_quiescent_deg`` (50 deg): 52.9, 53.4 and 51.4 deg at tt, ss and ff in
-       ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
+     - Rows ``buf_pm_deg`` and ``buf_pm_quiescent_deg`` (50 deg): 52.9, 53.4, 51.4 and 57.3 deg at tt, ss, ff and
+       ss_hot in ``signoff run signoff/canvell.toml`` of 2026-12-26 04:33 UTC.
    * - S5
      - The mismatch plan lay below the floor of the parts it leaves unchanged.
      - low
@@ -427,31 +428,32 @@ Review of the filtered sample
        refresh.
      - medium
      - Not built yet.
-     - Row ``refresh_glitch_mv`` at 1 mV reads 0.16, 0.22 and 0.14 mV at tt, ss and ff in ``signoff run
-       signoff/canvell.toml`` of 2026-12-25 19:34 UTC, with the cascoded bias. The 0.3 mV row and the restart's own
+     - Row ``refresh_glitch_mv`` at 1 mV reads 0.16, 0.23, 0.14 and 0.16 mV at tt, ss, ff and ss_hot in ``signoff run
+       signoff/canvell.toml`` of 2026-12-26 04:33 UTC, with the cascoded bias. The 0.3 mV row and the restart's own
        bound are not built, and ``review_open`` in ``signoff/pending`` lists them.
    * - F3
      - The frame's average current passes 4 uA at tt and 70 C.
      - medium
      - The class-AB buffer and the 50 nA bias (D5).
-     - Row ``iavg_hot_ua``: 2.97 uA at tt and 70 C in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
+     - Row ``iavg_hot_ua``: 3.00 uA at tt and 70 C in ``signoff run signoff/canvell.toml`` of 2026-12-26 04:33 UTC.
    * - F4
      - At ss vbuf added 2 us and the whole peak to the wake-up.
      - low
      - The class-AB output (D4).
      - Rows ``wake_us`` and ``wake_peak_mv`` at ss: 15.7 us and 0.09 mV in ``signoff run signoff/canvell.toml`` of
-       2026-12-25 19:34 UTC. The wake-up at ss is longer than the first generation's 14.4 us, because the settled slew
+       2026-12-26 04:33 UTC. The wake-up at ss is longer than the first generation's 14.4 us, because the settled slew
        at ss is 0.060 V/us (stretch row ``buf_slew``, listed in ``signoff/pending``).
    * - F5
      - bgr_core, bgr_opamp and bgr_startup are written by ``xschem/draw_bandgap.py``.
      - low
-     - Not built yet.
-     - Nothing yet; ``review_open`` in ``signoff/pending``.
+     - bgr_startup is edited as a schematic. bgr_core and bgr_opamp are still written by the script.
+     - Nothing yet for bgr_core and bgr_opamp; ``review_open`` in ``signoff/pending``.
    * - F6
      - The one mismatch sample that overshoots at a restart peaks while S1, S1f and S2 are open.
      - low
-     - None now; the start-up's redesign closes it.
-     - The restart over the 30 samples (``signoff sim signoff/canvell.toml startup --corner tt --samples 30`` of 2026-12-25 20:19 UTC, schematic): no sample overshoots by more than 7.8%.
+     - None now. The current sense keeps the injector out of these restarts; the overshoot is the op-amp's own.
+     - The restart over the 30 samples (``signoff sim signoff/canvell.toml startup --corner tt --samples 30`` of 2026-12-26 04:19 UTC, schematic): no sample overshoots by more than 6.8%. At ``ss_hot`` one
+       sample reaches 15.7% with the injector off (the same run at that corner).
 
 Review of the buffer plan
 -------------------------
@@ -472,8 +474,8 @@ Review of the buffer plan
      - The output pole sits above the unity-gain frequency on its own (nine lvt units a side, Cc 3.4 pF), and
        Rz of 75 kohm only moves the right-half-plane zero. Rz of two to three times 1/gm2 went unstable
        with 1 uA sourced and was rejected (design notes, Class-AB buffer).
-     - Row ``buf_pm_loaded_deg`` (45 deg, the least of 1 and 2.5 uA out of and into VREF): 60.2, 76.3
-       and 47.5 deg at tt, ss and ff in ``signoff run signoff/canvell.toml`` of 2026-12-25 19:34 UTC.
+     - Row ``buf_pm_loaded_deg`` (45 deg, the least of 1 and 2.5 uA out of and into VREF): 60.2, 76.3,
+       47.5 and 66.5 deg at tt, ss, ff and ss_hot in ``signoff run signoff/canvell.toml`` of 2026-12-26 04:33 UTC.
    * - G2
      - The vbuf fault on its schematic alone is no longer caught once vbuf is drawn, and cutting output
        units no longer cuts a class-AB stage's slew.
@@ -493,5 +495,23 @@ Review of the buffer plan
      - READY rose 26 to 27 us after PD fell, though VREF is within 1 mV at 10 to 14 us.
      - medium
      - READY rises at wake cycle 16, 19 us after PD falls, while the wake sample's tail runs on to cycle 23.
-     - The logic benches check READY at cycle 16; rows ``ready_us`` (18.99 us) and ``ready_error_mv`` (0.047
+     - The logic benches check READY at cycle 16; rows ``ready_us`` (18.99 us) and ``ready_error_mv`` (0.048
        mV at tt) of the macro bench; ``make model`` counts the seeded wake-ups at READY.
+
+Found after sign-off
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ss, 1.98 V and 70 C the start-up's trip lay above VBE and held VREF at 0.630 V.
+     - high
+     - A current sense on the mirror vetoes the injector.
+     - Corner ``ss_hot`` of ``signoff/canvell.toml``, every row.

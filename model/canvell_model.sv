@@ -26,11 +26,11 @@ module canvell_analog_model (
 
   // FITTED PARAMETERS
   real temp_c              = 27.0;
-  real bias_delay_us       = 0.471;    // bias_en to the bias within 5%
-  real bg_delay_us         = 0.956;    // cold start with the bias: bias_en to VBG's exponential
-  real bg_tau_us           = 0.312;    // and its first-order settling, switches open
-  real bg_restart_delay_us = 0.108;    // restart with the bias up: bg_en to VBG's exponential
-  real bg_restart_tau_us   = 0.359;
+  real bias_delay_us       = 0.467;    // bias_en to the bias within 5%
+  real bg_delay_us         = 1.360;    // cold start with the bias: bias_en to VBG's exponential
+  real bg_tau_us           = 0.246;    // and its first-order settling, switches open
+  real bg_restart_delay_us = 0.131;    // restart with the bias up: bg_en to VBG's exponential
+  real bg_restart_tau_us   = 0.354;
   real vbg_v               = 0.60009;
   real track_fast_tau_us   = 1.18;     // HOLD tracking VBG through S1f and S2
   real track_tail_tau_us   = 2.59;     // and through Rf, S1 and S2, S1f open
@@ -41,8 +41,8 @@ module canvell_analog_model (
   real leak_p_27_fa        = 1.76;     // S2's p+ source junction
   real leak_p_rise         = 38.1;
   real leak_gidl_fa        = 3.81;     // S2's PMOS GIDL into HOLD, field-driven, flat in temperature
-  real buf_slew_v_per_us   = 0.141;    // at a cold start, stage 1 and Cc from VSS
-  real buf_tau_us          = 0.825;    // settling after the slew
+  real buf_slew_v_per_us   = 0.137;    // at a cold start, stage 1 and Cc from VSS
+  real buf_tau_us          = 0.880;    // settling after the slew
   real buf_offset_mv       = 0.026;
   real noise_uv            = 0.0;      // sampled noise frozen on HOLD at each S2 opening, rms
   int  seed                = 1;

@@ -40,7 +40,7 @@ MIM_GROWTH = 0.15       # um of edge growth, likewise
 PLOTS = {"wake": "datasheet_wake.png", "tc": "datasheet_tc.png", "refresh": "datasheet_refresh.png",
          "mismatch": "datasheet_mismatch.png", "hold": "datasheet_hold.png"}
 NETLIST_WORDS = {"extracted": "extracted core", "schematic": "leaf schematics", "model": "model"}
-COLOURS = {"tt": "#1f77b4", "ss": "#d62728", "ff": "#2ca02c"}
+COLOURS = {"tt": "#1f77b4", "ss": "#d62728", "ff": "#2ca02c", "ss_hot": "#9467bd"}
 pyplot.rcParams.update({"font.size": 9, "axes.grid": True, "grid.alpha": 0.3})
 
 # README results: label, rows whose limits are listed, row whose figures are shown, number format
@@ -438,7 +438,7 @@ def plot_wake(judged, path, source):
     full.set_ylabel("VREF (V)")
     full.legend(title="wake_us", loc="lower right")
     near.legend(loc="lower right")
-    full.set_title(title("Cold wake-up at three corners, wake bench", row["netlist"], source))
+    full.set_title(title("Cold wake-up at each corner, wake bench", row["netlist"], source))
     save(figure, path)
 
 

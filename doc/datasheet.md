@@ -35,10 +35,11 @@ The macro is specified on VDDA and VDDD from 1.62 to 1.98 V and from 0 to 70 C. 
 | tt | tt | 1.8 | 1.8 | 27 | typical | typical |
 | ss | ss | 1.62 | 1.62 | 0 | high | high |
 | ff | ff | 1.98 | 1.98 | 70 | low | low |
+| ss_hot | ss | 1.98 | 1.98 | 70 | high | high |
 
 ## Results
 
-The figures are from `signoff run signoff/canvell.toml` of 2026-12-25 19:34 UTC. Its verdict line is SIGNOFF OPEN. The run judged the lock checks (pass), the logic checks (n/a), the liberty checks (n/a), the arcs checks (n/a), the reference checks (n/a), the spec checks (open), the rebuilt checks (n/a), the goals checks (n/a), the faults checks (pass).
+The figures are from `signoff run signoff/canvell.toml` of 2026-12-26 04:33 UTC. Its verdict line is SIGNOFF OPEN. The run judged the lock checks (pass), the logic checks (n/a), the liberty checks (n/a), the arcs checks (n/a), the reference checks (n/a), the spec checks (open), the rebuilt checks (n/a), the goals checks (n/a), the faults checks (pass).
 
 Each figure is tagged with what was simulated, as read from its run folder's `cells.spice`:
 
@@ -53,18 +54,18 @@ The worst figure is the one with the least margin over the corners the row judge
 | row | figure | limit | worst | at | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
 | `tc_ppm` | Temperature coefficient of VREF, box method over 0 to 70 C, at each process corner | at most 80 ppm/C | 8.5 ppm/C | ff | 71.5 ppm/C | extracted | met |
-| `line_mv` | Line regulation of held VREF over 1.62 to 1.98 V | at most 3 mV | 0.4346 mV | ff | 2.565 mV | extracted | met |
-| `pedestal_mv` | Sampling pedestal, magnitude of held minus live output after the switch opens | at most 0.5 mV | 0.1128 mV | ss | 0.3872 mV | extracted | met |
-| `droop_mv` | Droop of VREF over one 256 us hold at 70 C, magnitude | at most 0.2 mV at 70 C | 0.001578 mV | ff, 70 C | 0.1984 mV | extracted | met |
-| `wake_us` | Cold wake-up, from power-down released to VREF within 1 mV of its final value (held after the first refresh) | at most 20 us | 15.67 us | ss | 4.329 us | extracted | met |
-| `iavg_ua` | Average analog supply current over one 256 us refresh period | at most 4 uA at tt | 2.518 uA | tt | 1.482 uA | extracted | met |
-| `model_agree_pct` | Real-number model against transistors on the cold wake-up time, magnitude of the difference | at most 15 % | 11.43 % | ff | 3.566 % | model | met |
+| `line_mv` | Line regulation of held VREF over 1.62 to 1.98 V | at most 3 mV | 0.434 mV | ff | 2.566 mV | extracted | met |
+| `pedestal_mv` | Sampling pedestal, magnitude of held minus live output after the switch opens | at most 0.5 mV | 0.1132 mV | ss | 0.3868 mV | extracted | met |
+| `droop_mv` | Droop of VREF over one 256 us hold at 70 C, magnitude | at most 0.2 mV at 70 C | 0.003401 mV | ss_hot, 70 C | 0.1966 mV | extracted | met |
+| `wake_us` | Cold wake-up, from power-down released to VREF within 1 mV of its final value (held after the first refresh) | at most 20 us | 15.68 us | ss | 4.32 us | extracted | met |
+| `iavg_ua` | Average analog supply current over one 256 us refresh period | at most 4 uA at tt | 2.543 uA | tt | 1.457 uA | extracted | met |
+| `model_agree_pct` | Real-number model against transistors on the cold wake-up time, magnitude of the difference | at most 15 % | 11.44 % | tt | 3.559 % | model | met |
 | `vref_typ` | Held VREF after a cold wake-up and one refresh, typical corner | 0.59 to 0.61 V at tt | 0.6002 V | tt | 0.009837 V | extracted | met |
-| `vref` | Held VREF after a cold wake-up and one refresh, every corner | 0.582 to 0.618 V | 0.6002 V | tt | 0.01784 V | extracted | met |
-| `bgr_pm_deg` | Phase margin of the bandgap's op-amp loop, loaded as in the macro | at least 45 deg | 54.33 deg | ff | 9.33 deg | schematic | met |
+| `vref` | Held VREF after a cold wake-up and one refresh, every corner | 0.582 to 0.618 V | 0.6006 V | ss_hot | 0.01736 V | extracted | met |
+| `bgr_pm_deg` | Phase margin of the bandgap's op-amp loop, loaded as in the macro | at least 45 deg | 53.02 deg | ff | 8.016 deg | schematic | met |
 | `buf_pm_deg` | Phase margin of the output buffer as a follower into 10 pF | at least 45 deg | 51.43 deg | ff | 6.426 deg | schematic | met |
-| `bgr_start_us` | Bandgap start-up from off: enable to output within 1% of its final value | at most 10 us | 8.311 us | ss | 1.689 us | schematic | met |
-| `bias_start_us` | Always-on bias start-up: enable to bias current within 5% of its final value | at most 10 us | 0.779 us | ss | 9.221 us | schematic | met |
+| `bgr_start_us` | Bandgap start-up from off: enable to output within 1% of its final value | at most 10 us | 7.955 us | ss | 2.045 us | schematic | met |
+| `bias_start_us` | Always-on bias start-up: enable to bias current within 5% of its final value | at most 10 us | 0.7796 us | ss | 9.22 us | schematic | met |
 | `logic_failures` | Sequencer: failed checks of the Icarus reset test and the self-checking bench around the model | at most 0 at tt | 0 | tt | 0 | RTL | met |
 | `flow_setup_slack_ns` | Sequencer after the stock OpenROAD flow on sky130_fd_sc_hd: worst setup slack, slow and fast, 5% derate | at least 0 ns at tt | 98.94 ns | tt | 98.94 ns | routed gates | met |
 | `flow_hold_slack_ns` | Sequencer after the stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 ns at tt | 0.2077 ns | tt | 0.2077 ns | routed gates | met |
@@ -74,27 +75,27 @@ The worst figure is the one with the least margin over the corners the row judge
 
 | row | figure | limit | worst | at | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
-| `refresh_glitch_mv` | VREF across the first refresh, from bg_en rising to 20 us after S2 opens, against its held value | at most 1 mV | 0.2168 mV | ss | 0.7832 mV | extracted | met |
+| `refresh_glitch_mv` | VREF across the first refresh, from bg_en rising to 20 us after S2 opens, against its held value | at most 1 mV | 0.2308 mV | ss | 0.7692 mV | extracted | met |
 | `leak_gmin_pct` | Change of the larger S2 junction's current into HOLD at 70 C between gmin 1e-15 and 1e-16 S | at most 10 % at ff | 0.7526 % | ff | 9.247 % | schematic | met |
 | `leak_junction_rise` | Current of the larger S2 junction on HOLD at 70 C over its current at 27 C, by magnitude | at least 10 | 57.57 | tt | 47.57 | schematic | met |
-| `repair_error_mv` | Held VREF after one refresh, HOLD set 30 mV low in the hold before, against the undisturbed run | at most 0.15 mV at ss | 0.01218 mV | ss | 0.1378 mV | extracted | met |
-| `model_wake_us` | Cold wake-up of the real-number model fitted at the corner, PD released to VREF within 1 mV of its held value | at most 20 us | 15.56 us | ss | 4.44 us | model | met |
-| `ramp_wake_us` | Cold wake-up after PD was held through a 100 us supply ramp | at most 20 us | 15.61 us | ss | 4.394 us | extracted | met |
-| `vref_hot` | Held VREF after a cold wake-up and one refresh at 70 C, every corner | 0.582 to 0.618 V at 70 C | 0.6002 V | ss, 70 C | 0.01778 V | extracted | met |
-| `bgr_restart_peak_pct` | VBG's peak after bg_en rises with the bias on, S1 open and S3 closed as at a refresh, above its final value | at most 10 % | 1.114 % | ff | 8.886 % | schematic | met |
-| `bgr_zero_release_us` | Bandgap released from a held zero state (both diodes off, the op-amp holding the mirror off) to VBG within 1% | at most 10 us | 7.05 us | ss | 2.95 us | schematic | met |
-| `sampled_noise` | Sampled noise frozen at each refresh, rms, estimate from .noise, for the wake-up band of 1 mV | at most 240 uV | 209.5 uV | ff | 30.5 uV | schematic | met |
-| `wake_peak_mv` | VREF's peak above its held value after the first refresh, from PD release until the refresh starts | at most 10 mV | 1.728 mV | ff | 8.272 mV | extracted | met |
+| `repair_error_mv` | Held VREF after one refresh, HOLD set 30 mV low in the hold before, against the undisturbed run | at most 0.15 mV at ss | 0.01213 mV | ss | 0.1379 mV | extracted | met |
+| `model_wake_us` | Cold wake-up of the real-number model fitted at the corner, PD released to VREF within 1 mV of its held value | at most 20 us | 16.35 us | ss | 3.652 us | model | met |
+| `ramp_wake_us` | Cold wake-up after PD was held through a 100 us supply ramp | at most 20 us | 15.64 us | ss | 4.364 us | extracted | met |
+| `vref_hot` | Held VREF after a cold wake-up and one refresh at 70 C, every corner | 0.582 to 0.618 V at 70 C | 0.6006 V | ss_hot, 70 C | 0.01736 V | extracted | met |
+| `bgr_restart_peak_pct` | VBG's peak after bg_en rises with the bias on, S1 open and S3 closed as at a refresh, above its final value | at most 10 % | 0.3795 % | ff | 9.621 % | schematic | met |
+| `bgr_zero_release_us` | Bandgap released from a held zero state (both diodes off, the op-amp holding the mirror off) to VBG within 1% | at most 10 us | 7.116 us | ss | 2.884 us | schematic | met |
+| `sampled_noise` | Sampled noise frozen at each refresh, rms, estimate from .noise, for the wake-up band of 1 mV | at most 240 uV | 209.5 uV | ff | 30.52 uV | schematic | met |
+| `wake_peak_mv` | VREF's peak above its held value after the first refresh, from PD release until the refresh starts | at most 10 mV | 1.749 mV | ff | 8.251 mV | extracted | met |
 | `ready_us` | PD falling to READY rising | at most 20 us | 18.99 us | ff | 1.008 us | extracted | met |
-| `ready_error_mv` | VREF at READY's rising edge against its held value after the first refresh, magnitude | at most 1 mV | 0.08997 mV | ss | 0.91 mV | extracted | met |
-| `iavg_budget_ua` | Average analog supply current over one 256 us refresh period at 27 C, the project's budget | at most 3 uA at tt | 2.518 uA | tt | 0.4822 uA | extracted | met |
-| `iavg_hot_ua` | Average analog supply current over one 256 us refresh period at 70 C | at most 3.5 uA at tt at 70 C | 2.97 uA | tt, 70 C | 0.5304 uA | extracted | met |
+| `ready_error_mv` | VREF at READY's rising edge against its held value after the first refresh, magnitude | at most 1 mV | 0.05774 mV | ss | 0.9423 mV | extracted | met |
+| `iavg_budget_ua` | Average analog supply current over one 256 us refresh period at 27 C, the project's budget | at most 3 uA at tt | 2.543 uA | tt | 0.4572 uA | extracted | met |
+| `iavg_hot_ua` | Average analog supply current over one 256 us refresh period at 70 C | at most 3.5 uA at tt at 70 C | 2.999 uA | tt, 70 C | 0.5011 uA | extracted | met |
 | `buf_pm_quiescent_deg` | Phase margin of the output buffer as a follower into 10 pF at its quiescent point, the project's row | at least 50 deg | 51.43 deg | ff | 1.426 deg | schematic | met |
 | `buf_pm_loaded_deg` | Least phase margin of the follower with 1 and 2.5 uA forced out of and into VREF | at least 45 deg | 47.54 deg | ff | 2.544 deg | schematic | met |
 | `buf_iq_ua` | vbuf's own supply current at its quiescent point, bias diode included | at most 1 uA at tt | 0.8685 uA | tt | 0.1315 uA | schematic | met |
 | `hold_supply_mv_per_v` | Held VREF's shift until the refresh for a 0.18 V VDDA step in 1 us during hold, toward the middle of the range | at most 0.25 mV/V | 0.9928 mV/V | tt | -0.7428 mV/V | extracted | missed |
 | `load_reg_mv` | Held VREF with 1 Mohm from VREF to VSS against the unloaded macro, magnitude | at most 1 mV | 0.7245 mV | ff | 0.2755 mV | extracted | met |
-| `load_wake_us` | Cold wake-up with 1 Mohm from VREF to VSS | at most 20 us | 16.17 us | ss | 3.83 us | extracted | met |
+| `load_wake_us` | Cold wake-up with 1 Mohm from VREF to VSS | at most 20 us | 16.02 us | ss | 3.977 us | extracted | met |
 
 ### Stretch rows
 
@@ -103,8 +104,8 @@ Stretch rows gate nothing.
 | row | figure | limit | worst | at | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
 | `tc_ppm_stretch` | Temperature coefficient of VREF, box method over 0 to 70 C, stretch goal | at most 40 ppm/C | 8.5 ppm/C | ff | 31.5 ppm/C | extracted | met |
-| `vref_3sigma` | VREF spread from mismatch, fixed seeds, schematic: 3 sigma within 25 mV (sigma at most 8.333 mV) | at most 8.333 mV | 11.86 mV | tt, sigma of 30 samples | -3.524 mV | schematic | missed |
-| `sampled_noise_uv` | Sampled noise frozen at each refresh, rms, estimate from .noise against the plan's budget | at most 150 uV | 209.5 uV | ff | -59.5 uV | schematic | missed |
+| `vref_3sigma` | VREF spread from mismatch, fixed seeds, schematic: 3 sigma within 25 mV (sigma at most 8.333 mV) | at most 8.333 mV | 11.19 mV | tt, sigma of 30 samples | -2.854 mV | schematic | missed |
+| `sampled_noise_uv` | Sampled noise frozen at each refresh, rms, estimate from .noise against the plan's budget | at most 150 uV | 209.5 uV | ff | -59.48 uV | schematic | missed |
 | `buf_slew` | vbuf's slew into 10 pF for a 0.6 V step of HOLD with its bias settled, the plan's figure | at least 0.1 V/us | 0.06028 V/us | ss | -0.03972 V/us | schematic | missed |
 
 ### Droop
@@ -113,9 +114,10 @@ The droop is the simulated one, fitted over the first hold at 70 C. Beside it st
 
 | corner | simulated droop (uV) | S2 n junction (fA) | S2 p junction (fA) | bound (uV) |
 |---|---|---|---|---|
-| tt, 70 C | 0.3013 (extracted) | -71.75 (schematic) | 66.85 (schematic) | 4.592 |
-| ss, 70 C | 0.7678 (extracted) | -71.75 (schematic) | 66.67 (schematic) | 4.592 |
-| ff, 70 C | 1.578 (extracted) | -71.75 (schematic) | 67.03 (schematic) | 4.592 |
+| tt, 70 C | 0.3266 (extracted) | -71.75 (schematic) | 66.85 (schematic) | 4.592 |
+| ss, 70 C | 0.7443 (extracted) | -71.75 (schematic) | 66.67 (schematic) | 4.592 |
+| ff, 70 C | 1.6 (extracted) | -71.75 (schematic) | 67.03 (schematic) | 4.592 |
+| ss_hot, 70 C | 3.401 (extracted) | -71.75 (schematic) | 67.03 (schematic) | 4.592 |
 
 The two junctions leak in opposite directions, so the simulated droop stays below the bound of the larger alone.
 
@@ -125,11 +127,11 @@ The sampled noise frozen at each refresh is an estimate from `.noise` of the fil
 
 ### Model
 
-The model's records are from `make model` of 2026-12-25 19:42 UTC:
+The model's records are from `make model` of 2026-12-26 04:37 UTC:
 
 > # Real-number model records
 >
-> Generated by `make model` (scripts/model_records.py) on 2026-12-25 19:39 UTC. Every figure below comes from
+> Generated by `make model` (scripts/model_records.py) on 2026-12-26 04:35 UTC. Every figure below comes from
 > the real-number model (model/canvell_model.sv, run in Verilator) with the parameters that the
 > model bench fitted at each corner (`signoff sim signoff/canvell.toml model --corner C`), except
 > the transistor wake-up, which that bench simulated on the extracted core, and the sampled noise,
@@ -141,9 +143,9 @@ The model's records are from `make model` of 2026-12-25 19:42 UTC:
 >
 > | corner | model wake-up (us) | transistor wake-up (us) | difference (%) | VBG (V) | fast tracking (us) | filtered tail (us) | Cs (pF) | buffer slew (V/us) | sampled noise (uV rms) |
 > |---|---|---|---|---|---|---|---|---|---|
-> | tt | 13.35 | 12.47 | 7.0 | 0.6001 | 1.181 | 2.591 | 4.00 | 0.141 | 188 |
-> | ss | 15.56 | 15.67 | 0.7 | 0.6001 | 1.021 | 3.499 | 4.50 | 100.000 | 171 |
-> | ff | 9.65 | 8.66 | 11.4 | 0.5997 | 0.570 | 1.766 | 3.53 | 0.300 | 210 |
+> | tt | 13.86 | 12.43 | 11.4 | 0.6001 | 1.181 | 2.591 | 4.00 | 0.137 | 188 |
+> | ss | 16.35 | 15.68 | 4.3 | 0.6001 | 1.021 | 3.499 | 4.50 | 100.000 | 171 |
+> | ff | 9.65 | 8.66 | 11.4 | 0.5997 | 0.570 | 1.766 | 3.53 | 0.275 | 209 |
 >
 > The buffer slew is the model's, fitted on a cold start of the buffer that follows the model's own
 > HOLD. Where that start is not slew-limited the fit ends at its search bound of 100 V/us.
@@ -158,15 +160,15 @@ The model's records are from `make model` of 2026-12-25 19:42 UTC:
 >
 > | corner | temperature (C) | worst droop a frame (uV) | mean droop a frame (uV) | worst refresh step (uV) | spread of VREF (uV) |
 > |---|---|---|---|---|---|
-> | tt | 0 | 0.349 | 0.348 | 0.349 | 0.349 |
-> | tt | 27 | 0.373 | 0.373 | 0.373 | 0.373 |
-> | tt | 70 | 0.061 | 0.061 | 0.061 | 0.061 |
-> | ss | 0 | 0.654 | 0.654 | 0.654 | 0.655 |
-> | ss | 27 | 0.669 | 0.669 | 0.669 | 0.669 |
-> | ss | 70 | 0.391 | 0.391 | 0.391 | 0.391 |
-> | ff | 0 | 1.251 | 1.251 | 1.251 | 1.251 |
-> | ff | 27 | 1.288 | 1.288 | 1.288 | 1.288 |
-> | ff | 70 | 0.935 | 0.935 | 0.935 | 0.935 |
+> | tt | 0 | 0.402 | 0.402 | 0.402 | 0.402 |
+> | tt | 27 | 0.427 | 0.427 | 0.427 | 0.427 |
+> | tt | 70 | 0.114 | 0.114 | 0.114 | 0.115 |
+> | ss | 0 | 0.768 | 0.768 | 0.768 | 0.769 |
+> | ss | 27 | 0.783 | 0.783 | 0.783 | 0.783 |
+> | ss | 70 | 0.505 | 0.505 | 0.505 | 0.505 |
+> | ff | 0 | 1.239 | 1.239 | 1.239 | 1.239 |
+> | ff | 27 | 1.277 | 1.277 | 1.277 | 1.277 |
+> | ff | 70 | 0.923 | 0.923 | 0.923 | 0.923 |
 >
 > ## 500 wake-ups with the sampled noise on
 >
@@ -177,9 +179,9 @@ The model's records are from `make model` of 2026-12-25 19:42 UTC:
 >
 > | corner | noise (uV rms) | READY after PD falls (us) | misses | share (%) | largest difference (mV) | rms difference (uV) |
 > |---|---|---|---|---|---|---|
-> | tt | 188 | 18.99 | 0 of 500 | 0.0 | 0.730 | 199 |
-> | ss | 171 | 18.99 | 0 of 500 | 0.0 | 0.710 | 197 |
-> | ff | 210 | 18.99 | 0 of 500 | 0.0 | 0.793 | 217 |
+> | tt | 188 | 18.99 | 0 of 500 | 0.0 | 0.736 | 200 |
+> | ss | 171 | 18.99 | 0 of 500 | 0.0 | 0.782 | 239 |
+> | ff | 209 | 18.99 | 0 of 500 | 0.0 | 0.793 | 217 |
 
 ## Plots
 
@@ -207,7 +209,7 @@ Held VREF over 200 frames at 70 C from the model: the first four holds, and the 
 
 The layout core holds bgr_core, bgr_opamp, bgr_startup, tswitch and hold_cap, placed and wired as one cell, `canvell_core`.
 
-`signoff run signoff/canvell_core.toml` of 2026-12-25 19:35 UTC ends SIGNOFF PASS, with drc, faults, lock, lvs, pex, spec passed. VBG of the core alone in its tracking state is 0.6001 V at tt, 0.6002 V at ss, 0.5997 V at ff (extracted).
+`signoff run signoff/canvell_core.toml` of 2026-12-26 04:01 UTC ends SIGNOFF PASS, with drc, faults, lock, lvs, pex, spec passed. VBG of the core alone in its tracking state is 0.6001 V at tt, 0.6002 V at ss, 0.5997 V at ff (extracted).
 
 ![canvell_core layout](canvell_core.png)
 
@@ -219,9 +221,10 @@ The pending list reads:
 
 ```
 canvell:spec:hold_supply_mv_per_v    missed after three recorded attempts (doc/records/hold_supply_1.md to _3.md): the held VREF moves 0.99 mV/V at tt for a 0.18 V VDDA step against 0.25 (hold_step bench, schematic vbuf and bias_gen, extracted core); the best attempt gave 0.72 mV/V and cost the follower's phase margin; vbuf's offset gives 0.78 mV/V of it, because the output stage's quiescent current moves 25 to 47%/V with VDDA and stage 1, loaded by the floating pair, has a gain of about 23; HOLD itself moves 0.19 mV/V; ibias_buf moves at most 1.19%/V (ss)
-vref_3sigma_stretch    missed after three recorded attempts (design notes, Bandgap, second cut): sigma of VREF over 30 fixed seeds is 11.9 mV at tt against 8.333, VBG 12.5 and vbuf's offset 2.4 (mc bench, schematic, signoff run signoff/canvell.toml of 2026-12-25 19:34 UTC); the new devices of bias_gen and vbuf change which draw each seed gives, and 10.6 mV before lies within the spread of a 30-sample sigma; the op-amp's low-threshold input pair gives most of VBG's spread
-sampled_noise_stretch    missed: the plan's 150 uV rms stretch figure; the filtered sample gives 209.5 uV rms at ff (171 to 210 over the corners; noise bench, schematic, signoff run signoff/canvell.toml of 2026-12-25 19:34 UTC)
+vref_3sigma_stretch    missed after three recorded attempts (design notes, Bandgap, second cut): sigma of VREF over 30 fixed seeds is 11.2 mV at tt against 8.333, VBG 11.4 and vbuf's offset 2.0 (mc bench, schematic, signoff run signoff/canvell.toml of 2026-12-26 04:33 UTC); new devices change which draw each seed gives, and the 10.6 to 11.9 mV of earlier runs lie within the spread of a 30-sample sigma; the op-amp's low-threshold input pair gives most of VBG's spread
+sampled_noise_stretch    missed: the plan's 150 uV rms stretch figure; the filtered sample gives 209.5 uV rms at ff (171 to 210 over the corners; noise bench, schematic, signoff run signoff/canvell.toml of 2026-12-26 04:33 UTC)
 hard_macro    not built yet: vbuf, bias_gen and the sequencer have no layout, so there is no macro GDS or LEF (architecture, Layout)
-review_open    not built yet: findings S1 (start-up current sense reference), S5 (mismatch contributions), F2 (refresh glitch at ss, 0.3 mV row), F5 (the bandgap leaves written by a script) and F6 (the overshooting restart) of the design review have no fix or test yet (design review, Review of the drawn core and Review of the filtered sample)
-buf_slew_stretch    missed: the plan's 0.1 V/us for a 0.6 V step with the bias settled; 0.093 V/us at tt and 0.060 at ss (model bench, schematic vbuf, signoff sim of 2026-12-25), because Cc stays at 3.4 pF for the phase margin at ff; the cold wake-up is within 16 us at ss
+review_open    not built yet: S1 has its current sense but no bench that releases the core from a held low state (a and b at 0.22 V); D3 and F6 have no fix, because a low state still waits for kick's delay and the restart's overshoot is the op-amp's own (30 samples, signoff sim signoff/canvell.toml startup --samples 30 of 2026-12-26 04:19 UTC, schematic: 6.8% at tt, 15.7% in one sample at ss_hot with the injector off); S5 (mismatch contributions), F2 (refresh glitch at ss, 0.3 mV row) and F5 (bgr_core and bgr_opamp still written by a script) have no fix or test yet (design review, Review of the drawn core and Review of the filtered sample)
+buf_slew_stretch    missed: the plan's 0.1 V/us for a 0.6 V step with the bias settled; 0.093 V/us at tt and ss_hot and 0.060 at ss (model bench, schematic vbuf, signoff run signoff/canvell.toml of 2026-12-26 04:33 UTC), because Cc stays at 3.4 pF for the phase margin at ff; the cold wake-up is within 16 us at ss
+crossings_buf_pm    missed at crossings outside CI: vbuf's follower margin is 42.7 deg at ss_cold_lowrc (ss, 0 C, 1.62 V, low R and C) against the locked 45 and the project's 50, with 44.9 deg sourcing 1 uA against 45, and 49.6 deg at sf (27 C, 1.8 V) against the project's 50 (stab bench, schematic, make crossings on commit 30e41c8845, doc/crossings.md); the class-AB buffer has not been run at the crossings before, it meets both rows at tt, ss, ff and ss_hot, and it is not mended yet
 ```

@@ -126,8 +126,9 @@ kept in the project. The entries on the second cut of the bandgap follow those o
 
 ## Bandgap, second cut
 
-The bandgap leaves are typed out by `xschem/draw_bandgap.py` from its tables. The entries below
-come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at the corner named.
+bgr_core and bgr_opamp are typed out by `xschem/draw_bandgap.py` from its tables, and bgr_startup
+is edited as a schematic. The entries below come from the `startup`, `stab`, `noise`, `mc`, `ramp`
+and `macro` benches at the corner named.
 
 - **The restart rang at every refresh.** The op-amp's current sources were switched at their
   gates, so at bg_en the bias line recharged through a switch from the 100 nA diode for about
@@ -163,6 +164,53 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
   every on-window. Only the droop was judged in the macro's 70 C run, so the crossing runs found
   it. Fix: the sense device is 0.42/4 (VREF 0.6005 V at fs and 70 C), and the project row
   `vref_hot` judges the held VREF of the 70 C run.
+- **A start-up that never let go at 1.98 V and 70 C.** MN1's trip point also rises with VDDA.
+  At ss, 1.98 V and 70 C it lay at 0.621 V against a VBE of 0.612 V (0.649 V at fs), so kick stayed
+  high, the injector kept lifting node a, VBG settled at 0.636 V (0.743 V at fs) and the macro
+  held VREF at 0.630 V with a 30 mV refresh glitch (`signoff sim signoff/canvell.toml macro
+  --corner ss_hot` before the fix, extracted core). The signed-off corners paired ss with 1.62 V
+  and 0 C, and the fix at fs above was checked at 1.8 V only. Fix: a current sense vetoes the
+  injector. MP6, one unit of the mirror on its gate, is compared with MN2_1 and MN2_2 on the
+  op-amp's bias line, and MP8 opens the injector's path while the mirror carries more. MN1 still
+  ends a rescue as node a comes up, and where its trip point lies above VBE kick stays high
+  with the injector off. Corner `ss_hot` in `signoff/canvell.toml` now judges every row there,
+  and the crossings add tt, sf and fs at 1.98 V and 70 C. Tried and dropped, each on the startup
+  bench's deck with the start-up swapped in (copies outside the project) at tt, ss, ff, ss_hot
+  and eight crossings:
+
+  | attempt | result |
+  |---|---|
+  | the sense drives the whole inverter, MP1 and MP2 off in hold | node a lost the 0.2 pF of gate that MP1, MP2 and MN1 put on it, and every restart overshot by 15 to 28% |
+  | the same with a 0.2 pF PMOS capacitor on node a | cold start overshot by 136% at tt and 149% at ss |
+  | the sense pulls kick down, beside MN1, against two, two and a half or three units of the bias diode | at ss, sf and fs at 0 C the op-amp's first pull on the mirror gate swings the mirror current to 0.6 of its working value before the core falls back to its low state, which reset kick, and the cold start took 10 to 17 us; three units passed on the schematic, but their 12 um2 of gate slowed the bias line, and on the extracted core at tt the unloaded cold start overshot by 133% and the model's agreement fell to 19% |
+  | the sense in series with a second, stronger NMOS on node a | the injector itself lifts node a to 0.57 V, so a rescue at sf and 0 C still ended early (11.3 us) |
+
+  The ratio of the reference to the working unit current (one probe unit of each at its working
+  point, on the same deck at 24 us; schematic):
+
+  | process | 0 C, 1.62 V | 0 C, 1.98 V | 70 C, 1.62 V | 70 C, 1.98 V |
+  |---|---|---|---|---|
+  | tt | 0.53 | 0.56 | 0.58 | 0.61 |
+  | ss, high R and C | 0.51 | 0.54 | 0.56 | 0.59 |
+  | ff, low R and C | 0.55 | 0.58 | 0.60 | 0.62 |
+  | sf | 0.56 | 0.59 | 0.60 | 0.63 |
+  | fs | 0.50 | 0.53 | 0.55 | 0.58 |
+
+  A unit carries a quarter to a third of its working current in the low state. The reference
+  units are L=1 with 3.5 um2 of gate, and the ratio rises 8 to 10% from 0 to 70 C, where units
+  of the bias diode's own size rose about 20%. A veto that only opens the injector's path does
+  not discharge kick, so the swing at 0 C pauses a rescue instead of restarting its delay. At
+  ss_hot the macro now holds VREF at 0.6006 V with a 0.16 mV refresh glitch, and the bandgap
+  starts within 1% in 5.0 us (`signoff run signoff/canvell.toml` of 2026-12-26 04:33 UTC,
+  extracted core for the macro, schematic for the startup bench).
+- **The unloaded cold start at tt is a rescue.** With S1, S1f and S2 open, as in the model bench's
+  block run, the op-amp's first pull on the mirror gate takes about as long as kick takes to reach
+  the injector's threshold, and on the extracted core at tt kick fires: VBG peaked at 0.85 V before
+  the current sense and 1.07 V with it, because the sense's gate on the bias line slows that pull
+  by about 0.1 us. At the wake S1f, S1 and S2 close with bg_en, and HOLD's 4 pF keeps the peak
+  off VREF (`wake_peak_mv`). The model fits its bandgap start on this run, so its cold start
+  carries the rescue, and its agreement with the transistors at tt went from 7.0% to 11.4%
+  (`signoff run signoff/canvell.toml` of 2026-12-26 04:33 UTC).
 - **The held zero state was not a zero state.** With a and b held at VSS and the gate at VDDA the
   op-amp's first stage floated high, so on release its sink pulled the gate down by itself and
   the start-up circuit was never needed; a start-up fault could not be caught. The bench now
@@ -277,6 +325,14 @@ come from the `startup`, `stab`, `noise`, `mc`, `ramp` and `macro` benches at th
   top-plate contact HOLD had 182 fF of wiring to VSS, most of it shielded by the top plate on
   silicon. The hold capacitor's contact strips cover 20% of each plate and a bar joins them
   (53 fF).
+- **The start-up's current sense did not fit under the op-amp.** Its W=2 PMOS set the row's ring
+  line for every device, which made bgr_startup 18.2 um high against 18.4 um under the op-amp, and
+  nine tracks at 1.0 um did not fit the channel. Fix: only the devices over MN8 clear it, each
+  PMOS gets its own stretch of nwell, the tracks are 0.6 um apart and MP8 joins MP5 directly
+  (17.0 um high).
+- **ibias on metal3 beside the op-amp's Miller capacitors.** The first route round the op-amp's
+  west edge ran 0.85 um from their bottom plates, against capm.2b_a (1.2 um, KLayout) and capm.11
+  (1.34 um, Magic). Fix: the line runs 1.5 um west of the op-amp.
 
 ## Split supplies
 
@@ -421,7 +477,7 @@ extracted core, and from block decks of bias_gen and vbuf alone, which are not k
   cold start at ss now takes 8.3 us against the 10 us row (startup bench). With the softer bias
   every one of the 30 mismatch samples at tt restarts within 10% of VBG's final value, the largest
   at 7.8%, where one overshot by 19.8% before (`signoff sim signoff/canvell.toml startup --corner tt
-  --samples 30`, schematic). The start-up's voltage sense is unchanged, so this is margin, not a fix.
+  --samples 30`, schematic).
 - **The settled slew misses the plan.** A 0.6 V step with the bias settled slews at 0.093 V/us at tt
   and 0.060 V/us at ss, against the plan's 0.1 V/us, because Cc stays at 3.4 pF for the margin at
   ff. The cold wake-up is within 16 us at ss all the same, because stage 1 comes up with HOLD.
@@ -440,5 +496,10 @@ extracted core, and from block decks of bias_gen and vbuf alone, which are not k
   give it, and the model's slew and time constant are chosen so that the model's buffer crosses 90%
   and enters the 1 mV band when the transistors do. At ss the buffer is not slew-limited at the wake,
   so the fitted slew reaches the search's upper end (100 V/us).
+- **Open: the follower's margin at two crossings.** The crossing runs, the first since the class-AB
+  output, give 42.7 deg quiescent and 44.9 deg sourcing 1 uA at ss_cold_lowrc (ss, 0 C, 1.62 V,
+  low R and C), and 49.6 deg quiescent at sf (`make crossings`, stab bench, schematic), against
+  45 deg and the project's 50 deg. The signed-off corners meet both rows. Not analysed or mended
+  yet; `signoff/pending` lists it.
 - **vbuf's gate current into HOLD settles for 35 us after its power-up,** with about 1.5 us, so
   the leak bench saw it still moving in its 30 to 50 us windows. Fix: the windows sit at 50 to 70 us.
