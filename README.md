@@ -147,7 +147,7 @@ make logic      # the sequencer's Icarus tests and benches, then the OpenROAD fl
 make datasheet  # doc/datasheet.md, its plots and the results table above, from the last sign-off run and make model
 ```
 
-`make test` took 673 s on a clean clone with 8 cores and an empty HOME (`.ci/run` prints its own time).
+`make test` took 887 s on a clean clone with 8 cores and an empty HOME (`.ci/run` prints its own time).
 `make datasheet` reads the run that `make test` or `signoff run signoff/canvell.toml` leaves in
 `build/signoff/canvell`, and the records of `make model`.
 
