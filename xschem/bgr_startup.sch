@@ -58,7 +58,7 @@ C {lab_pin.sym} 140 840 0 0 {name=l38 lab=kick}
 C {lab_pin.sym} 180 870 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 180 840 0 1 {name=l40 lab=VSS}
 T {INJECTOR} -40 1110 0 0 0.4 0.4 {}
-T {While kick is high a current of a few uA lifts node a. The op-amp then sees a above b and drives the mirror gate down itself. MP8 opens the path while the mirror carries more than MN2's reference, so a short swing of that current at a cold start pauses a rescue without resetting kick's delay} -40 1140 0 0 0.2 0.2 {}
+T {While kick is high a current of a few uA lifts node a. The op-amp then sees a above b and drives the mirror gate down itself. MP8 opens the path while the mirror carries more than the reference of MN2_1 and MN2_2, so a short swing of that current at a cold start pauses a rescue without resetting kick's delay} -40 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1260 0 0 {name=MP3 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} -20 1260 0 0 {name=l42 lab=kick}
